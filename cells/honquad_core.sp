@@ -1,0 +1,26 @@
+* Honquad drawn core
+.subckt honquad_core ti_p ti_n ct_i tq_p tq_n ct_q outp outn vtail vgsw vbias vvar vtune b0 b1 b2 b3 vdd vss
+
+* I core
+* its coupling pair follows the Q tank directly
+xcore_i ti_p ti_n tq_p tq_n vtail vgsw vtune vvar vss qvco_core
+xbank_i ti_p ti_n b0 b1 b2 b3 vdd vss band_bank
+xdbl_i ti_p ti_n outp ct_i vbias vss doubler
+* centring capacitor, 2 pF per side seen differentially
+xfix_i ti_p ti_n sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+
+* Q core
+* its coupling pair follows the I tank inverted, which sets the 90 degree relation
+xcore_q tq_p tq_n ti_n ti_p vtail vgsw vtune vvar vss qvco_core
+xbank_q tq_p tq_n b0 b1 b2 b3 vdd vss band_bank
+xdbl_q tq_p tq_n outn ct_q vbias vss doubler
+xfix_q tq_p tq_n sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+
+* tuning-line decoupling
+* holds vtune against the varactor wells' second-harmonic common-mode current
+xdec vtune vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* output tank capacitor
+* resonates the 12 nH output coil at 2.44 GHz with 200 fF of load and the doubler drains
+xout outp outn sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+.ends honquad_core

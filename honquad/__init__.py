@@ -1,0 +1,1 @@
+"""Honquad measurement and trim code."""
