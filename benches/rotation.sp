@@ -1,0 +1,32 @@
+* Honquad rotation from either start
+.include whole.sp
+
+* conditions
+.param code=8 vtune=0.9 kick=1
+
+* enables through 1 kohm
+* en is high from the start so that the operating point holds the biased core; startup covers the enable edge
+ven ens 0 {vdd}
+ren ens en 1k
+vtest tests 0 0
+rtest tests test_en 1k
+
+.control
+save v(ti_p) v(ti_n) v(tq_p) v(tq_n) v(outp) v(outn)
+
+* start with Q lagging
+alterparam kick = 1
+reset
+tran 5p 120n 60n 10p
+linearize v(ti_p) v(ti_n) v(tq_p) v(tq_n) v(outp) v(outn)
+write rotation_lag.raw v(ti_p) v(ti_n) v(tq_p) v(tq_n) v(outp) v(outn)
+destroy all
+
+* start with Q leading
+alterparam kick = -1
+reset
+tran 5p 120n 60n 10p
+linearize v(ti_p) v(ti_n) v(tq_p) v(tq_n) v(outp) v(outn)
+write rotation_lead.raw v(ti_p) v(ti_n) v(tq_p) v(tq_n) v(outp) v(outn)
+.endc
+.end
