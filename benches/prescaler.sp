@@ -1,6 +1,8 @@
 Prescaler path from a tank-like differential sine
 .param fin=1.35e9
-.param ain=0.3
+* The smallest core amplitude that lo measured at any corner, 563 mV differential peak at fast
+* (signoff sim signoff/honquad.toml lo --corner tt,slow,fast --samples 0, 2026-12-22).
+.param ain=0.563
 
 * supply
 vdd vdd 0 {vdd}

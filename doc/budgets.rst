@@ -1,0 +1,50 @@
+Budget changes
+==============
+
+The plan's first-cut budgets moved where simulation on the kit's models showed them out of reach. Each change below
+names the run that set it, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Plan
+     - Now
+     - Reason
+   * - Switch and coupling gate bias
+     - gates on the tank, DC through the coil
+     - AC-coupled through 0.39 pF MIM, held at vgsw (about 1.1 V) through 20 kohm
+     - The stack needs a doubler gate above the supply otherwise (doc/design_notes.rst, stack headroom)
+   * - Doubler gate level
+     - vbias of about 1.35 V from a replica
+     - 0.915 of the supply (1.63 V at tt, 1.47 V at slow)
+     - The tank floats one switch threshold below vgsw, so the doubler takes the rest of the supply
+   * - Doubler body
+     - substrate
+     - ct, in an isolated p-well
+     - Body effect at 0.8 V of source added about 0.2 V of Vgs
+   * - Tail unit
+     - W=4 L=0.5
+     - W=8 L=0.5, 30 units a core
+     - A lower saturation voltage at the same current
+   * - Tail node
+     - bypass at the tail or at ct
+     - 2 pF MIM at the tail and 3.1 pF at ct
+     - The tail capacitor lets the switch pair damp the tanks' common mode, and the ct capacitor returns the
+       doubler's second harmonic
+   * - Varactor
+     - about 250 um^2 a side
+     - 100 um^2 a side (w=10 l=0.5, 20 fingers) behind 1 pF of MIM
+     - The kit's cap_var_lvt gives 8.5 fF/um^2 at accumulation, and short fingers keep its well resistance low
+   * - Centring capacitor
+     - 0.6 pF a side
+     - 0.9 pF differential between the tank nodes (1.8 pF a side seen differentially)
+     - Sets code 9 nearest mid band at tt, 0.9 V
+   * - Core amplitude
+     - 0.4 V differential peak
+     - 0.58 V at tt (lo at tt)
+     - The tank's loaded resistance is higher than the plan's 650 ohm estimate
+   * - Gate-bias power
+     - 0.25 mW
+     - about 0.25 mW at tt (bench gate_bias)
+     - The replica runs at 50 uA to settle the eight switch and coupling gates in time

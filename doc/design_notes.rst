@@ -1,0 +1,50 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures are from ``signoff sim`` runs on the schematic at the
+corner named.
+
+Stack headroom
+--------------
+
+The plan's stack (tail, switch pair with its gates on the tank, doubler above it) did not fit under the supply. At tt
+the switch pair needs a Vgs of 0.83 V and the doubler 0.83 to 0.95 V with body effect, so a quiescent stack of 1.5 mA
+needed a doubler gate of 1.87 V at tt and 2.04 V at slow. The tail fell to 0.1 V at tt and into deep triode at slow,
+where the stack carried 0.45 mA (bench gate_bias with the plan's stack). The fix has three parts. The doubler pair sits
+in an isolated p-well with its body on ct, the switch and coupling gates are AC-coupled and biased from a replica one
+switch Vgs above a tail Vds of about 0.2 V (vgsw), and the doubler gates are held at 0.915 of the supply. The tank's
+DC level then floats one threshold below the switch gates, and bench gate_bias gives 1.51, 1.42 and 1.59 mA a stack at
+tt, slow and fast.
+
+Coexisting rotations
+--------------------
+
+With a 2 kohm resistor in each coupling gate, both rotations ran at once at tt (1.18 and 1.26 GHz in the same record),
+and the output carried two tones. The phase lag of the coupling path was too small to favour one mode. A 6.5 kohm
+resistor (res_high_po, w=1 l=20) leaves one mode with Q lagging I, from either start (bench rotation at tt).
+
+Common bias start-up
+--------------------
+
+The first gate bias made vbias with a current sink slaved to vtail, and held the tail diode's drain with a cascode
+biased from the replica. While the replica was still low the cascode was off, vtail ran to the rail, the sink pulled
+vbias to 0.2 V and the doublers never let the stack start. The cascode was removed (the diode is made 10% narrower to
+make up for its higher Vds) and vbias became a supply divider. A start-up boost on vgsw of 40 ns overshot by 0.35 V and
+put the switch pair into triode until it decayed, so the boost was cut back to about 15 ns and the replica current
+doubled to 50 uA.
+
+Start kick moved the operating point
+------------------------------------
+
+A start kick given as .ic on the tank nodes fixed them at 0.9 V during the operating point, which set wrong currents
+at slow and fast and left the cores unlocked for the first 100 ns (quadrature errors of 8 to 10 degrees and an output
+over core ratio of 2.002 at slow). The kick is now a pair of short current pulses across the tanks, which leaves the
+operating point alone.
+
+Clock buffer latch at the slow corner
+-------------------------------------
+
+The first clock buffer used self-biased CMOS inverters with enable switches and a weak cross-coupled pair. At slow, Vtn
+plus Vtp left almost no overdrive, the first stage's gain at 1.35 GHz was about 0.7, the cross pair latched and div8
+never toggled. NMOS common-source stages with res_high_po loads replaced the inverters, and the path now divides by 8
+at every corner up to 1.45 GHz and at slow down to 0.10 V differential peak (bench prescaler).

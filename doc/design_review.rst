@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was sized, and a second reading of the plan and the specification added three
+cases (R2-1 to R2-3). Each row gives the failing case, its severity, the fix in the design, and the test or run that
+covers it. A test that does not exist yet is named with the part that will bring it, and the part stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - With ideal parallel coupling both rotations grow, 6 to 13% apart, so a trim made in one rotation misses the
+       band after a restart in the other.
+     - serious
+     - Each coupling gate is driven through a MIM and a 6.5 kohm res_high_po, which lags the other tank by tens of
+       degrees, so one rotation (Q lagging I) is the only stable mode. A 2 kohm resistor still let both modes live
+       (doc/design_notes.rst).
+     - Rows rotation_unique and rotation_frequency on bench rotation at tt (both starts settle with Q lagging,
+       0.34 MHz apart). lo prints the rotation in every run.
+   * - DR-2
+     - The varactor tuned only below 0.7 V with its gate on the tank.
+     - serious
+     - Each varactor gate is coupled through 1 pF of MIM and held at vvar (about 1.2 V) through 20 kohm.
+     - ``make tuning`` at tt, slow and fast, recorded in doc/tuning.rst; rows output_frequency_typical and
+       band_coverage.
+   * - DR-3
+     - Nothing held the stack current while the core oscillates.
+     - serious
+     - A 30-unit tail under each core is mirrored from iref. The plan's stack did not fit under the supply, so the
+       switch gates are AC-coupled and biased from a replica (vgsw), and the doubler gates sit about 0.15 V under the
+       rail (doc/design_notes.rst).
+     - Row stack_current_rise (lo prints stack_quiet_ma and stack_ma at every corner) and row tail_headroom on bench
+       gate_bias.
+   * - DR-4
+     - The drawn core had no configuration that runs DRC and LVS.
+     - serious
+     - The core gets signoff/honquad_core.toml of kind analog when it is drawn.
+     - Not built yet: the layout part, listed in signoff/pending.
+   * - DR-5
+     - The amplitude budget ignored the coupling pair's share of the tail current.
+     - minor
+     - The budget uses (2/pi) I R_p / (1 + m). The prescaler bench is driven at the smallest core amplitude that lo
+       measured.
+     - lo prints core_amp_i_mv and core_amp_q_mv; row prescaler_division at slow.
+   * - DR-6
+     - The tank capacitance did not add up.
+     - minor
+     - A fixed differential MIM between the tank nodes is the centring knob.
+     - Row output_frequency_typical; lo prints the chosen code at every corner.
+   * - DR-7
+     - The MIM corner spread of a small unit is +/-14%.
+     - minor
+     - The band plan has 16 codes of about 30 MHz at the output over the corner spread.
+     - Row band_coverage at slow and fast (bench trim).
+   * - DR-8
+     - The core can run above the divider's 1.35 GHz in test mode.
+     - minor
+     - The divider is run at 1.45 GHz and the trim tool refuses a count above that rate.
+     - Row prescaler_division_highest at every corner; tests/test_trim.py; the counter's timing at 5.5 ns comes with
+       the logic part.
+   * - DR-9
+     - A dead div8 leaves done low forever.
+     - minor
+     - done is raised in the clk_ref domain a fixed number of cycles after the gate closes, with a div8-alive flag.
+     - Not built yet: the logic part, listed in signoff/pending.
+   * - R2-1
+     - The trim bench re-trims at every temperature and supply, but a part is trimmed once at 27 C and 1.8 V and keeps
+       its code.
+     - serious
+     - The trim bench also trims at 27 C and 1.8 V for each process and passive corner, holds the code, and measures
+       its coverage at the four supply and temperature extremes.
+     - Row held_coverage on bench trim.
+   * - R2-2
+     - No bench ran the oscillator with the clock buffers and the divider on, so a test-mode pull of the trimmed
+       frequency would pass unseen.
+     - serious
+     - Both tanks carry identical buffers whose input load changes by about 3 fF per side between modes.
+     - Row buffer_load_change on bench buffer_load, and rows testmode_division and testmode_pull on bench testmode
+       (whole circuit, test_en high, codes 0, 8 and 15, every corner).
+   * - R2-3
+     - The coverage row scored the best simulated code, not the code that the trim tool would choose.
+     - serious
+     - The trim bench measures each candidate at 0.2 and 1.6 V and scores exactly the code that the trim tool's
+       select_code returns.
+     - Row band_coverage on bench trim; tests/test_trim.py and tests/test_trim_search.py.
