@@ -3,6 +3,7 @@
 CONFIG := signoff/honquad.toml
 PYTHON ?= python3
 CORNERS ?= tt,slow,fast
+JOBS ?= 4
 
 .PHONY: all check test signoff pending lo tuning clean
 
@@ -28,7 +29,7 @@ lo:
 # sweep the tuning curves at codes 0, 8 and 15 and record them in doc/tuning.rst
 tuning:
 	signoff sim $(CONFIG) tuning --corner $(CORNERS) --at code=0,8,15 \
-		--at vtune=0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.3,1.4,1.5,1.6 --out build/tuning
+		--at vtune=0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.3,1.4,1.5,1.6 --out build/tuning -j $(JOBS)
 	$(PYTHON) benches/tuning_table.py build/tuning > doc/tuning.rst
 
 clean:

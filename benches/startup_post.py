@@ -12,6 +12,8 @@ from honquad import envelope, measure, raw  # noqa: E402
 
 RAW_FILE = "startup.raw"
 OUTPUT = ("v(outp)", "v(outn)")
+CORE_I = ("v(ti_p)", "v(ti_n)")
+CORE_Q = ("v(tq_p)", "v(tq_n)")
 ENABLE = "v(en)"
 
 # Final amplitude window and settling fraction
@@ -28,7 +30,7 @@ class NotStarted(Exception):
 
 def startup_figures(path, report=print):
     """Start-up time of one raw file, keyed by figure name."""
-    plot = raw.read(path, ("time", ENABLE) + OUTPUT)
+    plot = raw.read(path, ("time", ENABLE) + OUTPUT + CORE_I + CORE_Q)
     time = plot["time"]
     report(f"{len(time)} points from {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns")
     out = plot[OUTPUT[0]] - plot[OUTPUT[1]]
@@ -63,13 +65,20 @@ def startup_figures(path, report=print):
     except ValueError as error:
         raise NotStarted(str(error)) from error
     report(f"{FRACTION * 100:.0f}% of final reached at {reached * 1e9:.3f} ns")
+
+    # Rotation that the noise chose
+    tank_i = plot[CORE_I[0]] - plot[CORE_I[1]]
+    tank_q = plot[CORE_Q[0]] - plot[CORE_Q[1]]
+    core_frequency = measure.frequency(time, tank_i, tail_start)
+    phase = measure.quadrature_phase(time, tank_i, tank_q, core_frequency, tail_start)
+    report(f"core at {core_frequency * 1e-6:.3f} MHz, Q-to-I phase {phase:.2f} deg")
     for share in (0.1, 0.5):
         try:
             moment = envelope.settling_time(ends, amplitudes, edge, share * final)
             report(f"{share * 100:.0f}% of final reached at {moment * 1e9:.3f} ns")
         except ValueError:
             report(f"{share * 100:.0f}% of final not found after the edge")
-    return {"t90_ns": (reached - edge) * 1e9, "final_mv": final * 1e3}
+    return {"t90_ns": (reached - edge) * 1e9, "final_mv": final * 1e3, "rotation": measure.rotation(phase)}
 
 
 def main(argv=None):
@@ -95,6 +104,7 @@ def main(argv=None):
         return 1
     print(f"t90_ns = {figures['t90_ns']:.2f}")
     print(f"final_mv = {figures['final_mv']:.1f}")
+    print(f"rotation = {figures['rotation']}")
     return 0
 
 

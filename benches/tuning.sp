@@ -15,6 +15,6 @@ rtest tests test_en 1k
 .meas tran tfirst when v(ti_p)=v(ti_n) rise=1 from=30n
 .meas tran tlast when v(ti_p)=v(ti_n) rise=21 from=30n
 .meas tran fout_mhz param='2*20/(tlast-tfirst)*1e-6'
-.meas tran core_pp pp v(ti_p,ti_n) from=30n to=50n
+.meas tran core_pp pp par('v(ti_p)-v(ti_n)') from=30n to=50n
 .meas tran core_amp_mv param='core_pp/2*1e3'
 .end

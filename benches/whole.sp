@@ -28,6 +28,9 @@ xcoil_o outp outn ct_o coil ldiff=12n fq=2.44e9 q=10
 cload_p outp 0 200f
 cload_n outn 0 200f
 
+* counter clock pin and its wire
+cload_div div8 0 15f
+
 xlo vdd 0 iref en test_en b0 b1 b2 b3 vtune ti_p ti_n ct_i tq_p tq_n ct_q outp outn div8 honquad
 
 * start kick
@@ -35,3 +38,8 @@ xlo vdd 0 iref en test_en b0 b1 b2 b3 vtune ti_p ti_n ct_i tq_p tq_n ct_q outp o
 * operating point. kick=1 starts with Q lagging I, kick=-1 with Q leading, and kick=0 leaves the core at rest.
 ikick_i ti_p ti_n pulse(0 {1m*abs(kick)} 0.2n 20p 20p 60p 1)
 ikick_q tq_p tq_n pulse(0 {1m*kick} 0.405n 20p 20p 60p 1)
+
+* start the varactor gates near vvar
+* From a zero guess the kit's varactor model can overflow cosh in the first Newton pass (seen at ss, 27 C, 1.8 V),
+* and ngspice then reports an error even though gmin stepping converges to the same point.
+.nodeset v(xlo.vvar)=1.2

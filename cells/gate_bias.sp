@@ -21,7 +21,7 @@ xoffvar vvar enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xpiref iref iref vsw vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 units, 20 uA
 xptail vtail iref vsw vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 10 units, 50 uA for one tail unit
 xpgsw vgsw iref vsw vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 10 units, 50 uA, 1/30 of a stack
-xpvar vvar iref vsw vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2 units, 10 uA
+xpvar vvar iref vsw vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 6 units, 30 uA, so vvar settles the four varactor gates in tens of ns
 
 * make vtail
 * The diode is 10% narrower than a tail unit because it runs at Vds = Vgs while the tails sit near 0.2 V.
@@ -40,9 +40,9 @@ xbiaslower vbias vss vss sky130_fd_pr__res_high_po w=0.35 l=98.5 $ 91.5 kohm, ra
 
 * make vvar
 * A Vgs multiplier near the zero-temperature-coefficient density makes vvar, and the resistor ratio cancels the sheet corners.
-xvarref vvar vargate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ smallest spread of Vgs
-xvarupper vvar vargate vss sky130_fd_pr__res_high_po w=0.35 l=71.4 $ 72 kohm
-xvarlower vargate vss vss sky130_fd_pr__res_high_po w=0.35 l=168 $ 168 kohm, about 5 uA
+xvarref vvar vargate vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ smallest spread of Vgs
+xvarupper vvar vargate vss sky130_fd_pr__res_high_po w=0.35 l=23.8 $ 24 kohm
+xvarlower vargate vss vss sky130_fd_pr__res_high_po w=0.35 l=56 $ 56 kohm, about 15 uA
 
 * boost vtail, vgsw and vvar for about 15 ns after en rises
 * Short devices slaved to the mirror gate add current only while boostb is low, so the nodes slew at several times their branch current.

@@ -31,10 +31,6 @@ xrc_n xc_n gcp_n vss sky130_fd_pr__res_high_po w=1 l=20
 * 30 units of the bias mirror's W=8 L=0.5 diode, so 50 uA in the diode gives 1.5 mA with a saturation voltage near 0.12 V
 xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=30
 
-* tail bypass
-* damps the tanks' common mode through the switch pair, which otherwise builds a Colpitts loop with the doubler follower and the coil's common-mode inductance
-xtb tail vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 m=2
-
 * varactors
 * the MIM in series moves the varactor's C-V step to mid tuning, with the gates held at vvar
 xcv_p tp gv_p sky130_fd_pr__cap_mim_m3_1 w=25 l=20 m=2

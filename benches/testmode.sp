@@ -1,0 +1,53 @@
+* Honquad test mode against normal mode
+.include whole.sp
+
+* conditions
+.param code=8 vtune=0.9 kick=1 tmode=0
+
+* enables through 1 kohm
+* test_en rises at 2 ns in test mode, after the core has started from its kick
+ven ens 0 {vdd}
+ren ens en 1k
+vtest tests 0 pwl(0 0 2n 0 2.1n {vdd*tmode})
+rtest tests test_en 1k
+
+.control
+save v(ti_p) v(ti_n) v(div8) vdd
+let fnormal = 0
+
+* normal mode
+alterparam tmode = 0
+reset
+tran 10p 100n 0 10p
+meas tran tn_first when v(ti_p)=v(ti_n) rise=1 from=30n
+meas tran tn_last when v(ti_p)=v(ti_n) rise=41 from=30n
+let fnormal = 40/(tn_last - tn_first)
+echo "normal mode: core $&fnormal Hz"
+destroy all
+
+* test mode
+alterparam tmode = 1
+reset
+tran 10p 100n 0 10p
+meas tran tt_first when v(ti_p)=v(ti_n) rise=1 from=30n
+meas tran tt_last when v(ti_p)=v(ti_n) rise=41 from=30n
+let ftest = 40/(tt_last - tt_first)
+echo "test mode: core $&ftest Hz"
+
+* time eight div8 periods, and the 64 core cycles that start at the same div8 edge
+* Timing both from one div8 edge makes the ratio insensitive to the core's slow frequency drift.
+let half = vdd[0]/2
+meas tran td_first when v(div8)=$&half rise=1 from=30n
+meas tran td_last when v(div8)=$&half rise=9 from=30n
+meas tran tc_first when v(ti_p)=v(ti_n) rise=1 from=$&td_first
+meas tran tc_last when v(ti_p)=v(ti_n) rise=65 from=$&td_first
+let fdiv = 8/(td_last - td_first)
+let fcore = 64/(tc_last - tc_first)
+echo "test mode: div8 $&fdiv Hz"
+
+let div_ratio = fcore/fdiv
+let pull_pct = 100*abs(ftest - const.fnormal)/const.fnormal
+print div_ratio
+print pull_pct
+.endc
+.end

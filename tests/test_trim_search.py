@@ -1,0 +1,179 @@
+"""Band code search of the trim bench."""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from honquad import raw, trim
+from signals import ngspice_like_time, tone
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+# Each code is about 30 MHz of output, and 0.2 to 1.6 V tunes about 170 MHz
+STEP_MHZ = 30.0
+SPAN_MHZ = 170.0
+MAX_VISITS = 6
+
+
+def table(top_mhz, step_mhz=STEP_MHZ, span_mhz=SPAN_MHZ, falling_tuning=False):
+    """{code: (f at 0.2 V, f at 1.6 V)} for a bank whose code 0 tops out at top_mhz."""
+    ranges = {}
+    for code in range(16):
+        high = top_mhz - step_mhz * code
+        ends = (high - span_mhz, high)
+        ranges[code] = ends[::-1] if falling_tuning else ends
+    return ranges
+
+
+def run_search(ranges):
+    visits = []
+
+    def band_ends(code):
+        visits.append(code)
+        return ranges[code]
+
+    found = bench.search(band_ends)
+    print(f"visited codes {visits}")
+    assert len(visits) == len(set(visits)), "a code was simulated twice"
+    assert all(0 <= code <= 15 for code in visits)
+    assert len(visits) <= MAX_VISITS
+    return trim.select_code(found)
+
+
+def assert_same_choice(ranges):
+    expected = trim.select_code(ranges)
+    chosen = run_search(ranges)
+    assert chosen.code == expected.code
+    assert chosen.margin_mhz == pytest.approx(expected.margin_mhz, abs=1e-9)
+
+
+# Crossing at every position
+
+@pytest.mark.parametrize("falling_tuning", [False, True], ids=["rising", "falling"])
+@pytest.mark.parametrize("top_mhz", np.arange(2480.0, 3100.0, 7.3))
+def test_search_finds_the_full_table_choice(top_mhz, falling_tuning):
+    assert_same_choice(table(top_mhz, falling_tuning=falling_tuning))
+
+
+@pytest.mark.parametrize("seed", range(20))
+def test_uneven_steps(seed):
+    # Both tuning ends fall with the code, each by its own uneven steps
+    generator = np.random.default_rng(seed)
+    highs = 2700.0 - np.concatenate(([0.0], np.cumsum(generator.uniform(15.0, 45.0, 15))))
+    lows = highs[0] - 200.0 - np.concatenate(([0.0], np.cumsum(generator.uniform(15.0, 45.0, 15))))
+    lows = np.minimum(lows, highs - 100.0)
+    assert np.all(np.diff(lows) < 0)
+    assert_same_choice({code: (lows[code], highs[code]) for code in range(16)})
+
+
+# Ties and band edges
+
+@pytest.mark.parametrize("falling_tuning", [False, True], ids=["rising", "falling"])
+@pytest.mark.parametrize("lower", range(15))
+def test_tied_neighbours_keep_the_lower_code(lower, falling_tuning):
+    # The lower code clears the low edge by 10 MHz and the upper code the high edge by 10 MHz
+    ranges = {}
+    for code in range(16):
+        ends = (2360.0 + 30.0 * (lower + 1 - code), 2493.5 + 20.0 * (lower + 1 - code))
+        ranges[code] = ends[::-1] if falling_tuning else ends
+    assert trim.margin(*ranges[lower]) == pytest.approx(10.0, abs=1e-9)
+    assert trim.margin(*ranges[lower + 1]) == pytest.approx(10.0, abs=1e-9)
+    assert trim.select_code(ranges).code == lower
+    assert_same_choice(ranges)
+
+
+@pytest.mark.parametrize("code", [0, 5, 15])
+def test_balanced_code(code):
+    # The code's two margins are equal, so its balance is exactly zero
+    ranges = table(2483.5 + 20.0 + code * STEP_MHZ, span_mhz=83.5 + 40.0)
+    assert bench.balance(ranges[code]) == pytest.approx(0.0, abs=1e-9)
+    assert trim.select_code(ranges).code == code
+    assert_same_choice(ranges)
+
+
+@pytest.mark.parametrize("top_mhz, code", [(2300.0, 0), (3500.0, 15)])
+def test_band_beyond_the_bank(top_mhz, code):
+    ranges = table(top_mhz)
+    chosen = run_search(ranges)
+    assert chosen.code == code
+    assert not chosen.covered
+
+
+# Frequency from a record
+
+def write_record(path, stop=bench.STOP, q_amplitude=0.6, core_hz=1.2185e9, modulation=0.0):
+    time = ngspice_like_time(stop=stop, start=0.0, seed=3, shortest=5e-12, longest=10e-12)
+    envelope = 1 + modulation * np.cos(2 * np.pi * 55e6 * time)
+    core_i = envelope * tone(time, 0.6, core_hz, 20)
+    core_q = tone(time, q_amplitude, core_hz, -70)
+    raw.write(path, {
+        "time": time,
+        "v(ti_p)": 0.9 + core_i / 2,
+        "v(ti_n)": 0.9 - core_i / 2,
+        "v(tq_p)": 0.9 + core_q / 2,
+        "v(tq_n)": 0.9 - core_q / 2,
+    }, "trim record")
+    return path
+
+
+@pytest.mark.parametrize("modulation", [0.0, 0.2])
+def test_core_frequency_known_answer(tmp_path, modulation):
+    frequency, amplitudes = bench.core_frequency(write_record(tmp_path / "point.raw", modulation=modulation))
+    assert frequency == pytest.approx(1.2185e9, rel=1e-3 if modulation else 1e-4)
+    assert amplitudes["I"] == pytest.approx(0.6, rel=5e-2 if modulation else 1e-2)
+    assert amplitudes["Q"] == pytest.approx(0.6, rel=1e-2)
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"stop": 45e-9}, "before"),
+    ({"q_amplitude": 0.002}, "Q core did not oscillate"),
+    ({"modulation": 0.8}, "no steady frequency"),
+])
+def test_bad_record_is_refused(tmp_path, options, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.core_frequency(write_record(tmp_path / "point.raw", **options))
+
+
+def test_truncated_record_is_refused(tmp_path):
+    path = write_record(tmp_path / "point.raw")
+    path.write_bytes(path.read_bytes()[:-100])
+    with pytest.raises(raw.RawError, match="truncated"):
+        bench.core_frequency(path)
+
+
+# Header for another supply and temperature
+
+def test_header_copy_replaces_supply_and_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* slow\n.include models.spice\n.option seed=1\n.temp -40\n.param vdd=1.62\n")
+    runner = bench.Bench(tmp_path, header, tmp_path / "cells.spice", (1.62, -40.0))
+    assert runner.header_for(1.62, -40.0) == header
+    lines = runner.header_for(1.8, 27.0).read_text().splitlines()
+    assert lines == ["* slow", ".include models.spice", ".option seed=1", ".temp 27", ".param vdd=1.8"]
+
+
+def test_header_without_temperature_is_refused(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* slow\n.param vdd=1.62\n")
+    runner = bench.Bench(tmp_path, header, tmp_path / "cells.spice", (1.62, -40.0))
+    with pytest.raises(bench.BenchError, match="exactly one"):
+        runner.header_for(1.8, 27.0)
+
+
+# Failed simulation
+
+def test_failed_simulation_is_refused(tmp_path):
+    # An empty netlist leaves the honquad cell's blocks undefined, so ngspice stops
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n.temp 27\n.param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    runner = bench.Bench(tmp_path, header, netlist, (1.8, 27.0))
+    with pytest.raises(bench.BenchError, match="trim_8_0.2V_1.8V_27C"):
+        runner.output_mhz(8, 0.2, 1.8, 27.0)
+    assert not runner.results
