@@ -27,11 +27,10 @@ names the run that set it, on the schematic.
      - W=4 L=0.5
      - W=8 L=0.5, 30 units a core
      - A lower saturation voltage at the same current
-   * - Tail node
+   * - Second-harmonic return
      - bypass at the tail or at ct
-     - 2 pF MIM at the tail and 3.1 pF at ct
-     - The tail capacitor lets the switch pair damp the tanks' common mode, and the ct capacitor returns the
-       doubler's second harmonic
+     - 3.1 pF MIM at ct, none at the tail
+     - A tail capacitor made the cores squeg (doc/design_notes.rst)
    * - Varactor
      - about 250 um^2 a side
      - 100 um^2 a side (w=10 l=0.5, 20 fingers) behind 1 pF of MIM
@@ -46,5 +45,5 @@ names the run that set it, on the schematic.
      - The tank's loaded resistance is higher than the plan's 650 ohm estimate
    * - Gate-bias power
      - 0.25 mW
-     - about 0.25 mW at tt (bench gate_bias)
-     - The replica runs at 50 uA to settle the eight switch and coupling gates in time
+     - 0.30 mW at tt (bench gate_bias)
+     - The replica runs at 50 uA to settle the eight switch and coupling gates in time, and vvar at 30 uA

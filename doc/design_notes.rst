@@ -48,3 +48,21 @@ The first clock buffer used self-biased CMOS inverters with enable switches and 
 plus Vtp left almost no overdrive, the first stage's gain at 1.35 GHz was about 0.7, the cross pair latched and div8
 never toggled. NMOS common-source stages with res_high_po loads replaced the inverters, and the path now divides by 8
 at every corner up to 1.45 GHz and at slow down to 0.10 V differential peak (bench prescaler).
+
+Squegging with a tail capacitor
+-------------------------------
+
+A 2 pF MIM from each tail node to ground was added to damp the tanks' common mode. It let the cores squeg at the
+highest codes: at slow, code 0, the I tank's peak swung between 0.10 and 0.82 V with a period of about 18 ns, the clock
+buffer gave runt pulses and the divider read 8.245 (bench testmode), and at tt, code 0, the envelope moved by 20%. The
+common-mode instability that the capacitor was meant to cure was in fact the switch pair in triode during bias start-up
+(see above). Without the capacitor the envelope holds within 1% at code 0 and code 9 at tt, slow and fast over 300 ns.
+
+Slow varactor bias
+------------------
+
+vvar fed the four varactor-gate networks (1 pF of MIM and the varactor, each through 20 kohm) from a 10 uA Vgs
+multiplier. After enable it crept from 0.9 V at 100 ns to 1.15 V at 900 ns (bench startup at tt), and the core
+frequency drifted by 4% over that time. With en high from the start it still moved by about 20 mV over 300 ns, because
+the swing on the varactor gates shifts their DC level. The multiplier now runs at 30 uA with resistors a third as
+large.

@@ -23,7 +23,7 @@ signoff/pending.
        degrees, so one rotation (Q lagging I) is the only stable mode. A 2 kohm resistor still let both modes live
        (doc/design_notes.rst).
      - Rows rotation_unique and rotation_frequency on bench rotation at tt (both starts settle with Q lagging,
-       0.34 MHz apart). lo prints the rotation in every run.
+       0.45 MHz apart). lo prints the rotation in every run.
    * - DR-2
      - The varactor tuned only below 0.7 V with its gate on the tank.
      - serious
@@ -33,7 +33,7 @@ signoff/pending.
    * - DR-3
      - Nothing held the stack current while the core oscillates.
      - serious
-     - A 30-unit tail under each core is mirrored from iref. The plan's stack did not fit under the supply, so the
+     - A 30-unit tail under each core is mirrored from iref, and the doubler's second harmonic returns through 3.1 pF at ct. The plan's stack did not fit under the supply, so the
        switch gates are AC-coupled and biased from a replica (vgsw), and the doubler gates sit about 0.15 V under the
        rail (doc/design_notes.rst).
      - Row stack_current_rise (lo prints stack_quiet_ma and stack_ma at every corner) and row tail_headroom on bench

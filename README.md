@@ -22,21 +22,31 @@ by 8 for a counter, so that a tester can choose the band code.
 ## Results
 
 All figures are from the schematic with estimated wire loads, on the kit's corners (tt: 1.8 V, 27 C; slow: ss,
-1.62 V, -40 C, res and cap high; fast: ff, 1.98 V, 85 C, res and cap low). The core is not drawn yet.
+1.62 V, -40 C, res and cap high; fast: ff, 1.98 V, 85 C, res and cap low). The core is not drawn yet, so no figure
+comes from an extracted layout. Runs are `signoff sim signoff/honquad.toml BENCH` at the corners shown, on
+2026-12-22, with the cells of the commit that adds this table.
 
-| Figure | Limit | tt | slow | fast | Run |
+| Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Output frequency at 0.9 V, chosen code | 2.400 to 2.4835 GHz at tt | 2.4363 (code 9) | 2.4279 (code 6) | 2.4355 (code 13) | lo, each corner, no mismatch |
-| Output over I core frequency | 1.999 to 2.001 | 2.0000 | 2.0000 | 2.0000 | lo, each corner |
-| Output amplitude, differential peak | at least 150 mV | 970 mV | 1129 mV | 707 mV | lo, each corner |
-| Supply power, normal mode | at most 6.5 mW at tt | 5.87 mW | 5.03 mW | 6.71 mW | lo, each corner |
-| Fundamental rejection, worst of 10 samples | at least 20 dB | 53.8 dB | 53.7 dB | 52.7 dB | lo, 10 mismatch samples a corner |
-| Quadrature error, worst of 10 samples | at most 5 deg | 2.57 deg | 3.02 deg | 2.23 deg | lo, 10 mismatch samples a corner |
-| Stack current rise when oscillating | at most 10% | 2.8% | 4.2% | 2.2% | lo, each corner |
-| Rotation from either start | one rotation, within 1 MHz | Q lags, 0.34 MHz | | | rotation, tt |
+| Output frequency at 0.9 V, chosen code | 2.400 to 2.4835 GHz at tt | 2.4442 (code 9) | 2.4438 (code 6) | 2.4361 (code 13) | lo |
+| Band coverage margin of the trimmed code | at least 0 MHz | 37.3 (code 10) | 36.9 (code 6) | 37.3 (code 14) | trim |
+| Coverage of the code trimmed at 27 C, 1.8 V and held | at least 0 MHz | 35.7 | 34.5 | 36.8 | trim |
+| Output over I core frequency | 1.999 to 2.001 | 2.0000 | 2.0000 | 2.0000 | lo |
+| Output amplitude, differential peak | at least 150 mV | 806 mV | 954 mV | 567 mV | lo |
+| Fundamental rejection, worst of 10 samples | at least 20 dB | | | 44.9 dB (worst of 30) | lo, mismatch |
+| Quadrature error, worst of 10 samples | at most 5 deg | | 1.46 deg (worst of 30, at slow) | | lo, mismatch |
+| Start-up to 90% amplitude | at most 150 ns at slow | 46.5 ns | 89.5 ns | 40.9 ns | startup |
+| Prescaler ratio at 1.0, 1.35 and 1.45 GHz | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | prescaler |
+| Supply power, normal mode | at most 6.5 mW at tt | 5.87 mW | | | lo |
+| Phase noise at 1 MHz, estimate from .noise (stretch) | at most -105 dBc/Hz | -103.2 | -104.0 | -102.9 | noise |
+| FOM, estimate (stretch) | at most -166 dBc/Hz | -163.3 | -164.3 | -162.8 | noise |
+| Rotation from either start | one rotation, within 1 MHz | Q lags, 0.45 MHz | | | rotation |
+| Test mode: core over div8, and pull | 8 +/- 0.01, at most 0.1% | 8.0005, 0.024% | 8.0007, 0.011% | 8.0003, 0.038% | testmode, codes 0, 8, 15 |
+| Stack current rise when oscillating | at most 10% | 2.3% | 3.5% | 1.8% | lo |
 
-Each run is `signoff sim signoff/honquad.toml BENCH --corner CORNER`, with `--samples 0` for the plain runs. What is not
-met or not built yet is listed, with its reason, in signoff/pending.
+An empty cell means the row is judged only at the corner shown, or that the value there is not the worst. The phase
+noise misses its stretch limit by about 2 dB. What is not met or not built yet is listed, with its reason, in
+signoff/pending.
 
 ## Using it
 
