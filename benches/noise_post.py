@@ -2,7 +2,6 @@
 """noise bench figures."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from honquad import leeson, measure, raw  # noqa: E402
+from honquad import leeson, measure, raw, runs  # noqa: E402
 
 NOISE_FILE = "noise.raw"
 TANK_FILE = "tank.raw"
@@ -93,12 +92,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     # Find the raw files
-    if arguments.folder:
-        folder = Path(arguments.folder)
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        print("noise_post: error: give a folder or set SIGNOFF_DIR", file=sys.stderr)
+    try:
+        folder = runs.run_path(arguments.folder)
+    except runs.NoRunFolder as error:
+        print(f"noise_post: error: {error}", file=sys.stderr)
         return 1
     print(f"reading {folder}")
 

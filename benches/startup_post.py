@@ -2,13 +2,12 @@
 """startup bench figures."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from honquad import envelope, measure, raw  # noqa: E402
+from honquad import envelope, measure, raw, runs  # noqa: E402
 
 RAW_FILE = "startup.raw"
 OUTPUT = ("v(outp)", "v(outn)")
@@ -87,12 +86,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     # Find the raw file
-    if arguments.raw_file:
-        path = Path(arguments.raw_file)
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / RAW_FILE
-    else:
-        print("startup_post: error: give a raw file or set SIGNOFF_DIR", file=sys.stderr)
+    try:
+        path = runs.run_path(arguments.raw_file, RAW_FILE)
+    except runs.NoRunFolder as error:
+        print(f"startup_post: error: {error}", file=sys.stderr)
         return 1
     print(f"reading {path}")
 
