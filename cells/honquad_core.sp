@@ -6,7 +6,7 @@
 xcore_i ti_p ti_n tq_p tq_n vtail vgsw vtune vvar vss qvco_core
 xbank_i ti_p ti_n b0 b1 b2 b3 vdd vss band_bank
 xdbl_i ti_p ti_n outp ct_i vbias vss doubler
-* centring capacitor, 2 pF per side seen differentially
+* centring capacitor, 1.8 pF per side seen differentially
 xfix_i ti_p ti_n sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
 
 * Q core

@@ -2,7 +2,7 @@
 .subckt qvco_core tp tn cp cn vtail vgsw vtune vvar vss
 
 * switch pair
-* gm of about 8 mS each at 0.5 mA gives a loop gain near 3 against the 650 ohm tank
+* 24 um at 0.5 mA each, enough gain to start within 90 ns at the slow corner
 xsw_p tp gsw_p tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 xsw_n tn gsw_n tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 
@@ -19,7 +19,7 @@ xcp_p tp gcp_p tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61
 xcp_n tn gcp_n tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 
 * coupling phase shift
-* the series poly resistor and the coupling gate lag the other tank by about 25 degrees, so one rotation has the larger loop gain
+* 6.5 kohm in series with the coupling gate lags the other tank enough that only the rotation with Q lagging I survives; 2 kohm let both live
 xcc_p cp xc_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcc_n cn xc_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrb_p xc_p vgsw vss sky130_fd_pr__res_high_po w=0.35 l=21
@@ -28,7 +28,7 @@ xrc_p xc_p gcp_p vss sky130_fd_pr__res_high_po w=1 l=20
 xrc_n xc_n gcp_n vss sky130_fd_pr__res_high_po w=1 l=20
 
 * tail
-* 30 units of the bias mirror's W=8 L=0.5 diode, so 50 uA in the diode gives 1.5 mA with a saturation voltage near 0.12 V
+* 30 units of the bias mirror's W=8 L=0.5 diode, so 50 uA in the diode gives 1.5 mA; the wide unit stays saturated with 0.17 V at the slow corner
 xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=30
 
 * varactors
