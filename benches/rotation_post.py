@@ -1,21 +1,24 @@
 #!/usr/bin/env python3
 """Rotation bench figures."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from honquad import raw  # noqa: E402
+from honquad import raw, runs  # noqa: E402
 from lo_post import NotOscillating, lo_figures  # noqa: E402
 
 STARTS = {"lag": "rotation_lag.raw", "lead": "rotation_lead.raw"}
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        folder = runs.run_path()
+    except runs.NoRunFolder as error:
+        print(f"rotation_post: error: {error}", file=sys.stderr)
+        return 1
     found = {}
     for start, name in STARTS.items():
         print(f"reading the run started with Q {start}ing")

@@ -21,7 +21,7 @@ xoffvar vvar enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xpiref iref iref vsw vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 units, 20 uA
 xptail vtail iref vsw vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 10 units, 50 uA for one tail unit
 xpgsw vgsw iref vsw vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 10 units, 50 uA, 1/30 of a stack
-xpvar vvar iref vsw vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 6 units, 30 uA, so vvar settles the four varactor gates in tens of ns
+xpvar vvar iref vsw vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 6 units, 30 uA, because 10 uA left vvar settling for 800 ns after enable
 
 * make vtail
 * The diode is 10% narrower than a tail unit because it runs at Vds = Vgs while the tails sit near 0.2 V.
