@@ -27,6 +27,8 @@ alterparam kick = 1
 
 * search the code nearest mid band at the tuning midpoint
 * a set bit adds capacitance, so a bit is kept while the core stays above the target
+* A failed meas keeps the value that its vector held, so each pair is zeroed in the new plot first and a missing
+* crossing ends the run rather than letting the search walk on a stale frequency.
 let target = 1.220875e9
 let trial = 0
 let step = 8
@@ -35,8 +37,14 @@ while step >= 1
   alterparam code = $&try
   reset
   tran 10p 50n 0 10p
+  let tfirst = 0
+  let tlast = 0
   meas tran tfirst when v(ti_p)=v(ti_n) rise=1 from=30n
   meas tran tlast when v(ti_p)=v(ti_n) rise=21 from=30n
+  if tfirst <= 0 or tlast <= tfirst
+    echo "lo: error: no 20 core cycles after 30 ns at code $&try, so the search stops"
+    quit 1
+  end
   let fcore = 20/(tlast - tfirst)
   echo "search: code $&try core $&fcore Hz"
   if fcore > target
@@ -54,15 +62,27 @@ if low <= 15
   alterparam code = $&low
   reset
   tran 10p 50n 0 10p
+  let tfirst = 0
+  let tlast = 0
   meas tran tfirst when v(ti_p)=v(ti_n) rise=1 from=30n
   meas tran tlast when v(ti_p)=v(ti_n) rise=21 from=30n
+  if tfirst <= 0 or tlast <= tfirst
+    echo "lo: error: no 20 core cycles after 30 ns at code $&low, so the search stops"
+    quit 1
+  end
   let flow = 20/(tlast - tfirst)
   destroy all
   alterparam code = $&trial
   reset
   tran 10p 50n 0 10p
+  let tfirst = 0
+  let tlast = 0
   meas tran tfirst when v(ti_p)=v(ti_n) rise=1 from=30n
   meas tran tlast when v(ti_p)=v(ti_n) rise=21 from=30n
+  if tfirst <= 0 or tlast <= tfirst
+    echo "lo: error: no 20 core cycles after 30 ns at code $&trial, so the search stops"
+    quit 1
+  end
   let fhigh = 20/(tlast - tfirst)
   if abs(flow - target) < abs(fhigh - target)
     let trial = low
