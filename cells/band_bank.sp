@@ -15,8 +15,11 @@ xinvp0 bn0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xinvn0 bn0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bit 1, two units per side
-xc1_p tp a1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 m=2
-xc1_n tn n1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 m=2
+* every unit is its own instance, so each draws its own mismatch as the drawn units do
+xc1_p1 tp a1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc1_p2 tp a1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc1_n1 tn n1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc1_n2 tn n1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 xsw1 a1 b1 n1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 xpd1_a a1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpd1_n n1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -26,8 +29,14 @@ xinvp1 bn1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xinvn1 bn1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bit 2, four units per side
-xc2_p tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 m=4
-xc2_n tn n2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 m=4
+xc2_p1 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc2_p2 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc2_p3 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc2_p4 tp a2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc2_n1 tn n2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc2_n2 tn n2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc2_n3 tn n2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc2_n4 tn n2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 xsw2 a2 b2 n2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 xpd2_a a2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpd2_n n2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -38,8 +47,22 @@ xinvn2 bn2 b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 
 * bit 3, eight units per side
 * 48 um keeps the MSB's series Q above 40 at 1.22 GHz
-xc3_p tp a3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 m=8
-xc3_n tn n3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 m=8
+xc3_p1 tp a3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc3_p2 tp a3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc3_p3 tp a3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc3_p4 tp a3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc3_p5 tp a3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc3_p6 tp a3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc3_p7 tp a3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc3_p8 tp a3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc3_n1 tn n3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc3_n2 tn n3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc3_n3 tn n3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc3_n4 tn n3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc3_n5 tn n3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc3_n6 tn n3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc3_n7 tn n3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc3_n8 tn n3 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 xsw3 a3 b3 n3 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=16 ad=6.96 as=7.83 pd=52.64 ps=59.22
 xpd3_a a3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpd3_n n3 b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

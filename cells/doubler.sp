@@ -1,19 +1,21 @@
 * Push-push doubler
-.subckt doubler tp tn out ct vbias vss
+.subckt doubler tp tn out ct vbias vdd vss
 
 * doubler pair
 * low-threshold devices in an isolated p-well with the body on ct, because body effect at 0.8 V of source would need a gate above vdd at the slow corner
 xdb_p out gd_p ct ct sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xdb_n out gd_n ct ct sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* The deep n-well under the p-well and its n-well ring are tied to vdd, which has no device in this netlist.
 
 * gate coupling
 * ten times the gate capacitance, so the gates see about 90% of the tank swing
-xcg_p tp gd_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xcg_n tn gd_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcg_p gd_p tp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcg_n gd_n tn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrg_p gd_p vbias vss sky130_fd_pr__res_high_po w=0.35 l=21
 xrg_n gd_n vbias vss sky130_fd_pr__res_high_po w=0.35 l=21
 
 * second-harmonic return
 * about 20 ohm at 2.44 GHz, so the centre tap is an AC ground for the pair
-xct ct vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28 m=2
+xct1 ct vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xct2 ct vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 .ends doubler

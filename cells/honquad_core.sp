@@ -5,16 +5,19 @@
 * its coupling pair follows the Q tank directly
 xcore_i ti_p ti_n tq_p tq_n vtail vgsw vtune vvar vss qvco_core
 xbank_i ti_p ti_n b0 b1 b2 b3 vdd vss band_bank
-xdbl_i ti_p ti_n outp ct_i vbias vss doubler
-* centring capacitor, 1.8 pF per side seen differentially
-xfix_i ti_p ti_n sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+xdbl_i ti_p ti_n outp ct_i vbias vdd vss doubler
+* centring capacitor
+* Two halves with their plates crossed, so each tank node carries one bottom plate.
+xfix_i1 ti_p ti_n sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9
+xfix_i2 ti_n ti_p sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9
 
 * Q core
 * its coupling pair follows the I tank inverted, which sets the 90 degree relation
 xcore_q tq_p tq_n ti_n ti_p vtail vgsw vtune vvar vss qvco_core
 xbank_q tq_p tq_n b0 b1 b2 b3 vdd vss band_bank
-xdbl_q tq_p tq_n outn ct_q vbias vss doubler
-xfix_q tq_p tq_n sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2
+xdbl_q tq_p tq_n outn ct_q vbias vdd vss doubler
+xfix_q1 tq_p tq_n sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9
+xfix_q2 tq_n tq_p sky130_fd_pr__cap_mim_m3_1 w=14.9 l=14.9
 
 * tuning-line decoupling
 * holds vtune against the varactor wells' second-harmonic common-mode current
@@ -22,5 +25,7 @@ xdec vtune vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * output tank capacitor
 * resonates the 12 nH output coil at 2.44 GHz with 200 fF of load and the doubler drains
-xout outp outn sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+* two halves with their plates crossed
+xout1 outp outn sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+xout2 outn outp sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
 .ends honquad_core
