@@ -47,4 +47,23 @@ xm5p2 out c3p o5 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 
 xm5n1 out c3p vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ divider clock load
 xm5n2 out en_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ holds out low when off
 
+* estimated wire loads
+* About 0.12 fF per um of local interconnect or metal 1 with fringe and neighbours, over an estimated length per
+* net: 3 um inside a stage, 8 um from a stage to the next gate, 10 um across the cell.
+cw_enb en_b vss 1.2f $ 10 um, to the output gate
+cw_gp gp vss 1f $ 8 um, MIM to the first gate
+cw_gn gn vss 1f $ 8 um
+cw_a1p a1p vss 1f $ 8 um, load and bias resistors to the second gate
+cw_a1n a1n vss 1f $ 8 um
+cw_f1p f1p vss 0.36f $ 3 um
+cw_f1n f1n vss 0.36f $ 3 um
+cw_a2p a2p vss 1f $ 8 um
+cw_a2n a2n vss 1f $ 8 um
+cw_f2p f2p vss 0.36f $ 3 um
+cw_f2n f2n vss 0.36f $ 3 um
+cw_b3p b3p vss 0.6f $ 5 um
+cw_b3n b3n vss 0.36f $ 3 um, no fanout
+cw_c3p c3p vss 0.6f $ 5 um
+cw_o5 o5 vss 0.36f $ 3 um
+
 .ends clock_buffer

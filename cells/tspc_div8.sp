@@ -49,4 +49,28 @@ xmo1p o1 q3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 xmo2n div8 o1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 15 fF of flip-flop clock pin and wire
 xmo2p div8 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 15 fF in under 100 ps
 
+* estimated wire loads
+* About 0.12 fF per um of local interconnect or metal 1 with fringe and neighbours, over an estimated length per
+* net: 3 um inside a stage, 4 um between a stage's halves, 10 um from a stage to the next, 20 um along the cell.
+cw_enb en_b vss 2.4f $ 20 um, to the three park devices
+cw_m1 m1 vss 0.36f $ 3 um
+cw_a1 a1 vss 0.5f $ 4 um
+cw_b1 b1 vss 0.5f $ 4 um
+cw_n1 n1 vss 0.36f $ 3 um
+cw_n2 n2 vss 0.36f $ 3 um
+cw_q1 q1 vss 1.2f $ 10 um, own loop and the second stage clock
+cw_m2 m2 vss 0.36f $ 3 um
+cw_a2 a2 vss 0.5f $ 4 um
+cw_b2 b2 vss 0.5f $ 4 um
+cw_n3 n3 vss 0.36f $ 3 um
+cw_n4 n4 vss 0.36f $ 3 um
+cw_q2 q2 vss 1.2f $ 10 um, own loop and the third stage clock
+cw_m3 m3 vss 0.36f $ 3 um
+cw_a3 a3 vss 0.5f $ 4 um
+cw_b3 b3 vss 0.5f $ 4 um
+cw_n5 n5 vss 0.36f $ 3 um
+cw_n6 n6 vss 0.36f $ 3 um
+cw_q3 q3 vss 0.6f $ 5 um, own loop and the output inverter
+cw_o1 o1 vss 0.36f $ 3 um
+
 .ends tspc_div8
