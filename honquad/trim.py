@@ -12,7 +12,8 @@ VTUNE_HIGH = 1.6
 PRESCALE = 8
 GATE_CYCLES = 1024
 REFERENCE_MHZ = 10.0
-MAX_CORE_MHZ = 1450.0
+# The prescaler divides correctly at 1.6 GHz at every corner (row prescaler_division_highest)
+MAX_CORE_MHZ = 1600.0
 COLUMNS = ("code", "vtune", "count", "alive")
 
 EXIT_COVERED = 0

@@ -119,7 +119,7 @@ def test_short_gate_option(tmp_path):
 @pytest.mark.parametrize("row, message", [
     ("4,1.6,15920,0", "dead"),
     ("4,1.6,0,1", "dead"),
-    ("4,1.6,18561,1", "above"),
+    ("4,1.6,20481,1", "above"),
 ])
 def test_void_count_is_refused(tmp_path, row, message):
     path = write_counts(tmp_path / "counts.csv", COVERED)
@@ -134,9 +134,19 @@ def test_void_count_is_refused(tmp_path, row, message):
 
 def test_count_at_the_proven_rate_is_accepted(tmp_path):
     path = tmp_path / "counts.csv"
-    path.write_text("code,vtune,count,alive\n0,0.2,17000,1\n0,1.6,18560,1\n")
-    assert max(trim.read_counts(path)[0]) == pytest.approx(2900.0, abs=1e-9)
+    path.write_text("code,vtune,count,alive\n0,0.2,17000,1\n0,1.6,20480,1\n")
+    assert max(trim.read_counts(path)[0]) == pytest.approx(3200.0, abs=1e-9)
     assert run_tool(path, "--max-core-mhz", 1400).returncode == trim.EXIT_ERROR
+
+
+def test_count_of_the_fastest_code_is_accepted(tmp_path):
+    # code 0 at 1.6 V tuning reads 19021 counts at tt, a 1486 MHz core
+    path = tmp_path / "counts.csv"
+    path.write_text("code,vtune,count,alive\n0,0.2,17300,1\n0,1.6,19021,1\n")
+    assert max(trim.read_counts(path)[0]) == pytest.approx(2972.03125, abs=1e-9)
+    result = run_tool(path)
+    assert result.returncode == trim.EXIT_NOT_COVERED, result.stderr
+    assert "2972.031 MHz at 1.6 V" in result.stdout
 
 
 @pytest.mark.parametrize("text, message", [
