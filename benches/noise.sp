@@ -18,9 +18,10 @@ itest ti_p ti_n dc 0 ac 1
 .control
 * refer the device noise across the I tank at the biased operating point
 * This is small-signal noise at the quiescent point, not a periodic noise analysis, which ngspice lacks.
-noise v(ti_p,ti_n) itest lin 251 1.10g 1.35g
+noise v(ti_p,ti_n) itest lin 251 1.10g 1.35g 1
 setplot noise1
-write noise.raw inoise_spectrum
+* keep every device's part too, for the list of contributions at the carrier
+write noise.raw all
 destroy all
 
 * carrier amplitude, frequency and supply power

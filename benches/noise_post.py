@@ -21,6 +21,9 @@ OFFSET = 1e6
 # The output is the second harmonic of the core
 MULTIPLIER = 2
 
+# Contributions listed by device
+CONTRIBUTIONS = 8
+
 # A core below this differential peak (V) is taken as not oscillating
 MIN_CORE_AMPLITUDE = 0.01
 
@@ -59,6 +62,10 @@ def noise_figures(folder, report=print):
         f"noise {density * 1e12:.2f} pA/rtHz at the carrier,"
         f" {spectrum[near].min() * 1e12:.2f} to {spectrum[near].max() * 1e12:.2f} within 5%"
     )
+
+    # List the largest contributions at the carrier
+    for instance, share in leeson.contributions(noise.vectors, core_frequency)[:CONTRIBUTIONS]:
+        report(f"  {share * 100:5.1f}% of the noise power from {instance}")
 
     # Tank with the core off
     impedance = raw.read(folder / TANK_FILE, ("frequency", "z"))

@@ -97,3 +97,39 @@ def fom_dbc(phase_noise, carrier, offset, power):
     offset = _positive("offset", offset)
     power = _positive("power", power)
     return phase_noise - 20 * math.log10(carrier / offset) + 10 * math.log10(power / 1e-3)
+
+
+def contributions(vectors, frequency):
+    """Share of the output noise power at frequency from each instance, largest first.
+
+    vectors maps ngspice's noise vector names to arrays, with 'frequency' among them. Device totals are the
+    onoise vectors that no shorter onoise vector names as its prefix (ngspice adds '.id', '.rg' or '_thermal'
+    for the parts of a device). A device is counted under its instance, the path less its last element.
+    """
+    if "frequency" not in vectors:
+        raise ValueError("the noise vectors hold no frequency")
+    axis = np.asarray(vectors["frequency"]).real
+    if len(axis) == 0 or not axis[0] <= frequency <= axis[-1]:
+        raise ValueError(f"{frequency:.6g} Hz lies outside the noise sweep")
+    names = {name for name in vectors if name.startswith(("onoise.", "onoise_"))}
+    names -= {"onoise_spectrum", "onoise_total"}
+    totals = [
+        name for name in names
+        if not any(name[:cut] in names for cut in range(7, len(name)) if name[cut] in "._")
+    ]
+    if not totals:
+        raise ValueError("the noise vectors hold no device contributions")
+
+    # Sum the powers of each instance
+    powers = {}
+    for name in totals:
+        density = float(np.interp(frequency, axis, np.abs(np.asarray(vectors[name]))))
+        path = name[7:].split(".")
+        if path[0] in ("m", "r", "c", "d", "q") and len(path) > 2:
+            path = path[1:]
+        instance = ".".join(path[:-1]) if len(path) > 1 else path[0]
+        powers[instance] = powers.get(instance, 0.0) + density**2
+    total = sum(powers.values())
+    if not math.isfinite(total) or total <= 0:
+        raise ValueError("the device contributions add up to no noise")
+    return sorted(((instance, power / total) for instance, power in powers.items()), key=lambda item: -item[1])

@@ -103,3 +103,45 @@ def test_non_finite_phase_noise_fails():
 def test_offset_outside_tank_bandwidth_fails():
     with pytest.raises(ValueError, match="half-bandwidth"):
         leeson.phase_noise_dbc(4e-12, 1e3, 10, 1.0, 1e9, 60e6)
+
+
+def noise_vectors():
+    """Three devices over 1.0 to 1.4 GHz, with the parts that ngspice lists beside each total."""
+    frequency = np.linspace(1.0e9, 1.4e9, 5)
+    flat = np.ones_like(frequency)
+    return {
+        "frequency": frequency,
+        "onoise_spectrum": flat * 5.0,
+        "onoise.m.xlo.xcore.xsw_p.msky130_fd_pr__nfet_01v8": flat * 3.0,
+        "onoise.m.xlo.xcore.xsw_p.msky130_fd_pr__nfet_01v8.id": flat * 2.9,
+        "onoise.m.xlo.xcore.xsw_p.msky130_fd_pr__nfet_01v8.rg": flat * 0.5,
+        "onoise_r.xlo.xcore.xrc_p.rbody": flat * 2.0,
+        "onoise_r.xlo.xcore.xrc_p.rbody_thermal": flat * 2.0,
+        "onoise_r.xcoil_i.r1": np.linspace(0.0, 2.0, 5),
+        "onoise_r.xcoil_i.r1_thermal": np.linspace(0.0, 2.0, 5),
+    }
+
+
+def test_contributions_known_shares():
+    # At 1.2 GHz the powers are 9, 4 and 1 (the coil's density is 1 there), so 9/14, 4/14 and 1/14
+    shares = leeson.contributions(noise_vectors(), 1.2e9)
+    assert [name for name, _ in shares] == ["xlo.xcore.xsw_p", "xlo.xcore.xrc_p", "xcoil_i"]
+    assert [share for _, share in shares] == pytest.approx([9 / 14, 4 / 14, 1 / 14])
+    print("shares", ", ".join(f"{name} {share:.3f}" for name, share in shares))
+
+
+def test_contributions_order_follows_values_both_ways():
+    vectors = noise_vectors()
+    vectors["onoise_r.xlo.xcore.xrc_p.rbody"] = np.ones(5) * 4.0
+    shares = leeson.contributions(vectors, 1.2e9)
+    assert shares[0][0] == "xlo.xcore.xrc_p"
+    assert shares[0][1] == pytest.approx(16 / 26)
+
+
+def test_contributions_refuse_missing_input():
+    with pytest.raises(ValueError):
+        leeson.contributions({"frequency": np.linspace(1e9, 2e9, 3)}, 1.5e9)
+    with pytest.raises(ValueError):
+        leeson.contributions(noise_vectors(), 2.0e9)
+    with pytest.raises(ValueError):
+        leeson.contributions({"onoise_r.r1": np.ones(3)}, 1.5e9)
