@@ -66,3 +66,23 @@ multiplier. After enable it crept from 0.9 V at 100 ns to 1.15 V at 900 ns (benc
 frequency drifted by 4% over that time. With en high from the start it still moved by about 20 mV over 300 ns, because
 the swing on the varactor gates shifts their DC level. The multiplier now runs at 30 uA with resistors a third as
 large.
+
+Coupling-gate resistor noise
+----------------------------
+
+The first phase-noise estimate read -103.2 dBc/Hz at tt (stretch limit -105). The noise bench now lists the
+contributions at the carrier by device. On the schematic of that circuit at tt, code 9, 0.9 V, the four 6.5 kohm
+coupling-gate resistors gave 61.5% of the noise power across the I tank (the Q core's pair 43%, the I core's 18%), the
+switch pairs 21.7%, the coupling pairs 10.6% and the coil resistances 5.4%. The resistor's 10 nV/rtHz sits straight on
+a coupling gate, and the coupling device turns it into tens of pA/rtHz across the other tank.
+
+The lag that picks the rotation only needs the product of the resistance and the gate capacitance. The resistor is now
+2 kohm (res_high_po, w=1.41 l=8.5) with a 4.5 x 4.5 um MIM from the gate to vss, which keeps the lag and cuts the
+resistor's noise voltage by the square root of the resistance ratio. The lower resistance loads the other tank more
+(the noise bench's tank Q at tt fell from 8.25 to 7.82), and the centring MIMs were trimmed to put code 9 back at 2.440 GHz. With
+`signoff sim signoff/honquad.toml noise --corner tt,slow,fast` on the schematic of the commit that made the change,
+the resistors' share fell to 28.3% at tt and the estimate to -105.7, -106.7 and -105.3 dBc/Hz at tt, slow and fast,
+which meets the stretch limit. The FOM reads -165.7, -167.1 and -165.2 dBc/Hz, still short of -166 at tt and fast.
+On the same commit both starts settled with Q lagging I at tt, slow and fast, 0.45, 0.40 and 0.33 MHz apart
+(bench rotation), and the core amplitude in the noise bench at tt fell from 505 to 482 mV.
+
