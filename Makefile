@@ -26,6 +26,11 @@ pending:
 lo:
 	signoff sim $(CONFIG) lo --corner tt --samples 0
 
+# draw the core into build/layout
+.PHONY: layout
+layout:
+	$(PYTHON) layout/honquad_core.py build/layout/honquad_core.gds
+
 # sweep the tuning curves at codes 0, 8 and 15 and record them in doc/tuning.rst
 tuning:
 	signoff sim $(CONFIG) tuning --corner $(CORNERS) --at code=0,8,15 \
