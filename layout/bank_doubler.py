@@ -112,7 +112,7 @@ class Drawing:
     def via(self, x, y, bottom, top):
         """Stack single cuts at a point from metal level bottom to top, with square pads."""
         metals = {1: MET1, 2: MET2, 3: MET3, 4: MET4}
-        cuts = {1: (VIA1, 0.15, 0.32, 0.32), 2: (VIA2, 0.2, 0.37, 0.33), 3: (VIA3, 0.2, 0.38, 0.33)}
+        cuts = {1: (VIA1, 0.15, 0.32, 0.32), 2: (VIA2, 0.2, 0.37, 0.33), 3: (VIA3, 0.2, 0.5, 0.33)}
         for level in range(bottom, top):
             cut, size, below, above = cuts[level]
             self.rect(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
@@ -405,6 +405,139 @@ def draw_band_bank(layout):
     return finish(cell, pins)
 
 
+
+# Doubler
+
+PAIR_Y = 7.4
+GATE_CAP = 14.0
+GATE_X = 6.0
+GATE_Y = 3.5
+RETURN_CAP = 28.0
+RETURN_X = 2.5
+RETURN_Y = 19.0
+BIAS_RES = 21.0
+# finger order: dummies at both ends, a and b interleaved about the centre
+PAIR = ["dummy", "a", "b", "b", "a", "a", "b", "b", "a", "dummy"]
+
+
+def doubler_pair(draw, y):
+    """Pair on one diffusion with sources (ct) on even strips, gate bars under it and drains bussed above."""
+    columns, gates = mos_row(draw, -2.565, y, 5.0, PAIR, kind="nlvt")
+
+    # gate fingers and their pads: a on the upper row, b on the lower one, dummies on top
+    for name, (left, right) in zip(PAIR, gates):
+        low = {"a": y - 0.75, "b": y - 1.3, "dummy": y - 0.13}[name]
+        high = y + 5.75 if name == "dummy" else y + 5.13
+        draw.rect(POLY, left, low, right, high)
+    for first, last, low in ((1, 1, -0.67), (4, 5, -0.67), (8, 8, -0.67), (2, 3, -1.22), (6, 7, -1.22)):
+        poly_contact(draw, gates[first][0] - 0.01, y + low, gates[last][1] + 0.01, y + low + 0.17)
+    draw.rect(NPC, gates[1][0] - 0.11, y - 1.32, gates[8][1] + 0.11, y - 0.4)
+    draw.rect(LI, -4.45, y - 0.67, gates[8][1] + 0.09, y - 0.5)
+    draw.rect(LI, gates[2][0] - 0.09, y - 1.22, 4.45, y - 1.05)
+    for index in (0, 9):
+        left, right = gates[index]
+        poly_contact(draw, left - 0.01, y + 5.5, right + 0.01, y + 5.67)
+        draw.cuts(MCON, left - 0.01, y + 5.5, right + 0.01, y + 5.67)
+        draw.rect(MET1, columns[index] - 0.115, y + 5.45, columns[index + 1] + 0.115, y + 5.72)
+
+    # sources down to the well tap and up to the ct bus, drains up to the out bus
+    tap(draw, -2.8, y - 2.1, 2.8, y - 1.6)
+    for index, centre in enumerate(columns):
+        if index in (2, 4, 6, 8):
+            draw.rect(MET1, centre - 0.115, y + 5.0, centre + 0.115, y + 6.3)
+            draw.via(centre, y + 6.3, 1, 2)
+        else:
+            draw.rect(MET1, centre - 0.115, y - 1.7, centre + 0.115, y + 7.0)
+    draw.rect(MET2, -1.6, y + 6.0, 1.6, y + 6.6)
+    draw.via_stack(-1.5, y + 6.0, 1.5, y + 6.6, 2, 4)
+    draw.rect(MET1, -3.25, y + 6.9, 3.25, y + 7.4)
+
+    # isolated p-well: deep n-well with its n-well ring, tied to vdd at the bottom
+    hole = (-3.3, y - 2.5, 3.3, y + 6.0)
+    deep = (hole[0] - 1.03, hole[1] - 1.03, hole[2] + 1.03, hole[3] + 1.03)
+    ring = (deep[0] - 0.4, deep[1] - 0.4, deep[2] + 0.4, deep[3] + 0.4)
+    draw.rect(DNWELL, *deep)
+    draw.rect(NWELL, ring[0], ring[1], hole[0], ring[3])
+    draw.rect(NWELL, hole[2], ring[1], ring[2], ring[3])
+    draw.rect(NWELL, hole[0], ring[1], hole[2], hole[1])
+    draw.rect(NWELL, hole[0], hole[3], hole[2], ring[3])
+    tap(draw, -4.2, y - 3.5, 4.2, y - 3.0, kind="n")
+
+
+def doubler_half(draw, gate_y, top):
+    """One tank side: gate MIM, bias resistor, ct return MIM and the substrate tap."""
+    # gate MIM on its tank strap
+    mim(draw, -GATE_X - GATE_CAP, GATE_Y, GATE_CAP, GATE_CAP)
+    draw.rect(MET3, -GATE_X - GATE_CAP - 0.14, 0.3, -GATE_X + 0.14, GATE_Y)
+    draw.cuts(VIA3, -GATE_X - GATE_CAP + 0.3, 0.5, -GATE_X - 0.3, 2.5)
+    strap = draw.rect(MET4, -RETURN_X - RETURN_CAP - 0.14, 0.0, -0.5, 3.0)
+
+    # gate from the pair to the top plate
+    draw.rect(LI, -4.45, gate_y - 0.2, -3.95, gate_y + 0.2)
+    draw.rect(MCON, -4.285, gate_y - 0.085, -4.115, gate_y + 0.085)
+    draw.via(-4.2, gate_y, 1, 4)
+    draw.rect(MET4, -GATE_X - 0.4, gate_y - 0.5, -4.0, gate_y + 0.5)
+
+    # bias resistor under the strap, gate end outside
+    with draw.placed(db.DTrans(db.DTrans.R90, db.DVector(-0.68, 0.9))):
+        res_high_po(draw, 0, 0, BIAS_RES)
+    outer = -0.68 - BIAS_RES - 4.16
+    draw.rect(MET4, -22.7, 4.0, -GATE_X - GATE_CAP + 0.4, 5.0)
+    draw.via(-22.5, 4.5, 2, 4)
+    draw.rect(MET2, -22.65, 0.92, -22.35, 4.5)
+    draw.rect(MET2, outer + 1.6, 0.92, -22.35, 1.22)
+    draw.via(outer + 1.8, 1.075, 1, 2)
+
+    # ct return MIM, its vss plate down the outer edge to the substrate tap
+    mim(draw, -RETURN_X - RETURN_CAP, RETURN_Y, RETURN_CAP, RETURN_CAP)
+    edge = -RETURN_X - RETURN_CAP - 0.14
+    draw.rect(MET3, edge, 0.3, -23.3, RETURN_Y)
+    draw.rect(MET3, -RETURN_X, RETURN_Y + RETURN_CAP - 0.5, 0.0, RETURN_Y + RETURN_CAP + 0.14)
+    tap(draw, edge + 0.34, 0.3, edge + 3.34, 0.8)
+    draw.via(edge + 1.84, 0.55, 1, 3)
+    draw.rect(MET2, edge + 0.34, 0.3, edge + 3.34, 0.8)
+    side = draw.rect(MET4, edge, RETURN_Y + 0.2, -RETURN_X - RETURN_CAP + 0.4, RETURN_Y + RETURN_CAP - 0.2)
+
+    # ct from the pair bus up to the return MIM
+    draw.via(-3.0, PAIR_Y + 7.15, 1, 4)
+    draw.rect(MET4, -3.4, PAIR_Y + 6.95, -RETURN_X - 0.1, RETURN_Y + 0.5)
+    return strap, side, (edge + 0.34, 0.3, edge + 3.34, 0.8)
+
+
+def draw_doubler(layout):
+    cell = layout.create_cell("doubler")
+    draw = Drawing(layout, cell)
+    top = RETURN_Y + RETURN_CAP + 3.0
+
+    doubler_pair(draw, PAIR_Y)
+    strap, side, ground = doubler_half(draw, PAIR_Y - 0.585, top)
+    with draw.placed(db.DTrans(db.DTrans.M90)):
+        doubler_half(draw, PAIR_Y - 1.135, top)
+
+    # out up the middle to the top edge
+    draw.rect(MET4, -1.5, PAIR_Y + 6.0, 1.5, top)
+    out = draw.rect(MET4, -15.0, top - 2.5, 15.0, top)
+
+    # bias and supply to the bottom edge
+    draw.rect(MET1, -0.8, 0.95, 0.8, 1.2)
+    draw.rect(MET1, -0.3, 0.0, 0.3, 1.2)
+    draw.via(1.3, PAIR_Y - 3.25, 1, 2)
+    draw.rect(MET2, 1.15, 0.0, 1.45, PAIR_Y - 3.25)
+
+    def mirrored(box):
+        return db.DBox(-box[2], box[1], -box[0], box[3])
+
+    pins = {
+        "tp": [(MET4, db.DBox(*strap))],
+        "tn": [(MET4, mirrored(strap))],
+        "out": [(MET4, db.DBox(*out))],
+        "ct": [(MET4, db.DBox(*side)), (MET4, mirrored(side))],
+        "vbias": [(MET1, db.DBox(-0.3, 0.0, 0.3, 0.6))],
+        "vdd": [(MET2, db.DBox(1.15, 0.0, 1.45, 0.6))],
+        "vss": [(MET2, db.DBox(*ground)), (MET2, mirrored(ground))],
+    }
+    return finish(cell, pins)
+
 def finish(cell, pins):
     """Move the cell so its corner is at the origin, draw the boundary and move the pins with it."""
     box = cell.dbbox()
@@ -429,7 +562,7 @@ def write_block(cell, pins, path):
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
-    for name, draw_block in (("band_bank", draw_band_bank),):
+    for name, draw_block in (("band_bank", draw_band_bank), ("doubler", draw_doubler)):
         layout = db.Layout()
         layout.dbu = 0.001
         cell, pins = draw_block(layout)
