@@ -153,7 +153,7 @@ def mos_row(draw, x, y, width, fingers, length=0.15, kind="n"):
     return columns, gates
 
 
-def poly_contact(draw, x1, y1, x2, y2, metal=False):
+def poly_contact(draw, x1, y1, x2, y2):
     """Contact poly to li over a box that holds the licon cuts."""
     draw.rect(POLY, x1 - 0.08, y1 - 0.08, x2 + 0.08, y2 + 0.08)
     draw.rect(NPC, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
@@ -162,9 +162,6 @@ def poly_contact(draw, x1, y1, x2, y2, metal=False):
         draw.rect(LI, x1 - 0.08, y1, x2 + 0.08, y2)
     else:
         draw.rect(LI, x1, y1 - 0.08, x2, y2 + 0.08)
-    if metal:
-        draw.rect(MET1, x1 - 0.06, y1 - 0.03, x2 + 0.06, y2 + 0.03)
-        draw.cuts(MCON, x1, y1, x2, y2)
 
 
 def tap(draw, x1, y1, x2, y2, kind="p"):
@@ -180,6 +177,7 @@ def tap(draw, x1, y1, x2, y2, kind="p"):
 
 def res_high_po(draw, x, y, body):
     """A vertical res_high_po of width 0.35 from (x, y); returns the bottom and top met1 heads."""
+    # Mark the body at the full l of the netlist, because the extraction reports the marked length as l.
     length = body + 4.16
     draw.rect(POLY, x, y, x + 0.35, y + length)
     draw.rect(RPM, x - 0.46, y - 0.2, x + 0.81, y + length + 0.2)
@@ -209,6 +207,7 @@ UNIT = 6.5
 PITCH = 8.0
 CHANNEL = 3.2
 ROW3 = 11.0
+STRAP_Y = 42.5
 RES_BOTTOM = 1.22
 BANK_RES = 40.0
 # bit: (switch fingers, channel group top, pull-up x, gate line x, inverter gate x, bn line y)
@@ -248,7 +247,7 @@ def bank_switch(draw, bottom, fingers, gate_x):
         draw.rect(MET1, length + 0.2, -0.42, length + 0.46, 3.42)
         draw.via(length + 0.33, 1.5 - gate_x, 1, 2)
 
-        # strips out to the spines
+        # run the strips out to the spines
         for index, centre in enumerate(columns):
             if index % 2 == 0:
                 draw.rect(MET1, centre - 0.115, 3.0, centre + 0.115, 4.1)
@@ -279,7 +278,7 @@ def channel_tap(draw, top):
 
 
 def bank_groups():
-    """Place each bit's switch group in the channel; returns bit: (switch bottom, pull-down bottom, group bottom)."""
+    """Stack each bit's group in the channel; returns bit: (top, switch, pull-down, bottom, switch length)."""
     groups = {}
     below = None
     for bit, (fingers, top, *_rest) in BITS.items():
@@ -294,27 +293,29 @@ def bank_groups():
 
 def bank_half(draw, groups, top):
     """One tank side: MIM units, plate taps, spines and pull-ups."""
-    # units and plates
+    # draw the units and join each bit's plates
     for bit, places in UNITS.items():
         boxes = [unit_box(*place) for place in places]
-        for left, bottom, right, upper in boxes:
+        for left, bottom, _right, _upper in boxes:
             mim(draw, left, bottom, UNIT, UNIT)
         draw.rect(MET3, min(b[0] for b in boxes) - 0.14, min(b[1] for b in boxes) - 0.14,
                   max(b[2] for b in boxes) + 0.14, max(b[3] for b in boxes) + 0.14)
 
-    # top plate sheet and tank strap
+    # sheet the top plates into the tank strap
     outer = -CHANNEL - 3 * PITCH - UNIT
-    draw.rect(MET4, outer + 0.2, ROW3 + PITCH + 0.2, -CHANNEL - 0.2, 42.5)
+    draw.rect(MET4, outer + 0.2, ROW3 + PITCH + 0.2, -CHANNEL - 0.2, STRAP_Y)
     draw.rect(MET4, -CHANNEL - 2 * PITCH - UNIT + 0.2, ROW3 + 0.2, -CHANNEL - 0.2, ROW3 + PITCH + 0.2)
-    strap = draw.rect(MET4, outer - 0.14, 42.5, -0.5, top)
+    strap = draw.rect(MET4, outer - 0.14, STRAP_Y, -0.5, top)
 
-    for bit, (fingers, group_top, res_x, *_rest) in BITS.items():
+    for bit, (_fingers, _top, res_x, *_rest) in BITS.items():
         _top, switch, pull_down, _bottom, length = groups[bit]
         spine_bottom, spine_top = pull_down + 0.05, switch + length
         draw.rect(MET1, -2.6, spine_bottom, -2.2, spine_top)
         line = res_x + 0.175
 
-        # plate tap into the channel
+        # tap the plate into the channel
+        # Bit 1 sits behind bit 0 in the bottom row, so its plate is tapped below the row and reaches the
+        # channel on met2 under nothing but the pull-up bodies.
         if bit == 1:
             stub_y = pull_down + 0.1
             left, bottom, right, _upper = unit_box(1, 3)
@@ -332,7 +333,8 @@ def bank_half(draw, groups, top):
             stub_y = (tab_bottom + tab_top) / 2 - 0.25
             draw.rect(MET2, line - 0.15, stub_y, -3.0, stub_y + 0.5)
 
-        # pull-up, its line to the plate and its bn drop
+        # place the pull-up with its line to the plate and its bn drop
+        # The plate end is at the top for every bit, so each line runs down on met2 over its own body.
         heads = res_high_po(draw, res_x, RES_BOTTOM, BANK_RES)
         head = heads[1]
         draw.via(line, head[1] + 0.3, 1, 2)
@@ -358,7 +360,7 @@ def bank_control(draw):
         draw.cuts(MCON, gate - 0.33, 2.435, gate - 0.16, 2.605)
         draw.via(gate - 0.245, 2.52, 1, 2)
 
-        # rails and the output
+        # tie the rails and drop the output to its bn line
         draw.rect(MET1, p_columns[0] - 0.115, 0.5, p_columns[0] + 0.115, 1.2)
         draw.rect(MET1, n_columns[0] - 0.115, 3.32, n_columns[0] + 0.115, 3.9)
         out = p_columns[1]
@@ -372,15 +374,15 @@ def draw_band_bank(layout):
     groups = bank_groups()
     top = RES_BOTTOM + BANK_RES + 4.16 + 0.2
 
-    # channel: switch groups, taps and the vertical lines
+    # lay out the channel groups, taps and vertical lines
     for bit, (fingers, _top, _res, gate_x, *_rest) in BITS.items():
         group_top, switch, pull_down, group_bottom, length = groups[bit]
         channel_tap(draw, group_top)
         channel_tap(draw, group_bottom)
         bank_switch(draw, switch, fingers, gate_x)
         bank_pull_downs(draw, pull_down, gate_x)
-    draw.rect(MET2, -0.15, 0.0, 0.15, 40.0)
-    for bit, (fingers, group_top, _res, gate_x, gate, _bn) in BITS.items():
+    draw.rect(MET2, -0.15, 0.0, 0.15, BITS[3][1])
+    for bit, (*_front, gate_x, gate, _bn) in BITS.items():
         switch, length = groups[bit][1], groups[bit][4]
         jog = 7.0 if bit == 0 else 6.0
         low = gate - 0.245
@@ -389,7 +391,7 @@ def draw_band_bank(layout):
         draw.rect(MET2, low - 0.15, 0.0, low + 0.15, jog + 0.3)
     bank_control(draw)
 
-    # tank sides
+    # draw both tank sides
     pins = {}
     strap = bank_half(draw, groups, top)
     pins["tp"] = [(MET4, db.DBox(*strap))]
@@ -397,13 +399,12 @@ def draw_band_bank(layout):
         bank_half(draw, groups, top)
     pins["tn"] = [(MET4, db.DBox(-strap[2], strap[1], -strap[0], strap[3]))]
 
-    # pins at the bottom edge
+    # collect the pins at the bottom edge
     for bit, (*_front, gate, _bn) in BITS.items():
         pins[f"b{bit}"] = [(MET2, db.DBox(gate - 0.395, 0.0, gate - 0.095, 0.6))]
     pins["vss"] = [(MET2, db.DBox(-0.15, 0.0, 0.15, 0.6))]
     pins["vdd"] = [(MET1, db.DBox(-2.71, 0.39, 2.71, 0.71))]
     return finish(cell, pins)
-
 
 
 # Doubler
@@ -421,10 +422,11 @@ PAIR = ["dummy", "a", "b", "b", "a", "a", "b", "b", "a", "dummy"]
 
 
 def doubler_pair(draw, y):
-    """Pair on one diffusion with sources (ct) on even strips, gate bars under it and drains bussed above."""
+    """Pair on one diffusion: gate pads below, drains bussed to out above, sources tied to the well tap and ct."""
     columns, gates = mos_row(draw, -2.565, y, 5.0, PAIR, kind="nlvt")
 
-    # gate fingers and their pads: a on the upper row, b on the lower one, dummies on top
+    # draw the gate fingers and their pads
+    # The a pads sit on the upper row and the b pads on the lower one, so each b finger passes between a pads.
     for name, (left, right) in zip(PAIR, gates):
         low = {"a": y - 0.75, "b": y - 1.3, "dummy": y - 0.13}[name]
         high = y + 5.75 if name == "dummy" else y + 5.13
@@ -434,13 +436,15 @@ def doubler_pair(draw, y):
     draw.rect(NPC, gates[1][0] - 0.11, y - 1.32, gates[8][1] + 0.11, y - 0.4)
     draw.rect(LI, -4.45, y - 0.67, gates[8][1] + 0.09, y - 0.5)
     draw.rect(LI, gates[2][0] - 0.09, y - 1.22, 4.45, y - 1.05)
+
+    # tie the dummy gates to ct
     for index in (0, 9):
         left, right = gates[index]
         poly_contact(draw, left - 0.01, y + 5.5, right + 0.01, y + 5.67)
         draw.cuts(MCON, left - 0.01, y + 5.5, right + 0.01, y + 5.67)
         draw.rect(MET1, columns[index] - 0.115, y + 5.45, columns[index + 1] + 0.115, y + 5.72)
 
-    # sources down to the well tap and up to the ct bus, drains up to the out bus
+    # run sources to the well tap and ct bus, drains to the out bus
     tap(draw, -2.8, y - 2.1, 2.8, y - 1.6)
     for index, centre in enumerate(columns):
         if index in (2, 4, 6, 8):
@@ -452,7 +456,7 @@ def doubler_pair(draw, y):
     draw.via_stack(-1.5, y + 6.0, 1.5, y + 6.6, 2, 4)
     draw.rect(MET1, -3.25, y + 6.9, 3.25, y + 7.4)
 
-    # isolated p-well: deep n-well with its n-well ring, tied to vdd at the bottom
+    # isolate the p-well with deep n-well and a ring
     hole = (-3.3, y - 2.5, 3.3, y + 6.0)
     deep = (hole[0] - 1.03, hole[1] - 1.03, hole[2] + 1.03, hole[3] + 1.03)
     ring = (deep[0] - 0.4, deep[1] - 0.4, deep[2] + 0.4, deep[3] + 0.4)
@@ -464,21 +468,21 @@ def doubler_pair(draw, y):
     tap(draw, -4.2, y - 3.5, 4.2, y - 3.0, kind="n")
 
 
-def doubler_half(draw, gate_y, top):
+def doubler_half(draw, gate_y):
     """One tank side: gate MIM, bias resistor, ct return MIM and the substrate tap."""
-    # gate MIM on its tank strap
+    # stand the gate MIM on its tank strap
     mim(draw, -GATE_X - GATE_CAP, GATE_Y, GATE_CAP, GATE_CAP)
     draw.rect(MET3, -GATE_X - GATE_CAP - 0.14, 0.3, -GATE_X + 0.14, GATE_Y)
     draw.cuts(VIA3, -GATE_X - GATE_CAP + 0.3, 0.5, -GATE_X - 0.3, 2.5)
-    strap = draw.rect(MET4, -RETURN_X - RETURN_CAP - 0.14, 0.0, -0.5, 3.0)
+    strap = draw.rect(MET4, -23.0, 0.0, -0.5, 3.0)
 
-    # gate from the pair to the top plate
+    # bring the gate up to the top plate
     draw.rect(LI, -4.45, gate_y - 0.2, -3.95, gate_y + 0.2)
     draw.rect(MCON, -4.285, gate_y - 0.085, -4.115, gate_y + 0.085)
     draw.via(-4.2, gate_y, 1, 4)
     draw.rect(MET4, -GATE_X - 0.4, gate_y - 0.5, -4.0, gate_y + 0.5)
 
-    # bias resistor under the strap, gate end outside
+    # lay the bias resistor under the strap
     with draw.placed(db.DTrans(db.DTrans.R90, db.DVector(-0.68, 0.9))):
         res_high_po(draw, 0, 0, BIAS_RES)
     outer = -0.68 - BIAS_RES - 4.16
@@ -488,17 +492,18 @@ def doubler_half(draw, gate_y, top):
     draw.rect(MET2, outer + 1.6, 0.92, -22.35, 1.22)
     draw.via(outer + 1.8, 1.075, 1, 2)
 
-    # ct return MIM, its vss plate down the outer edge to the substrate tap
+    # run the return MIM plate down to the substrate tap
     mim(draw, -RETURN_X - RETURN_CAP, RETURN_Y, RETURN_CAP, RETURN_CAP)
     edge = -RETURN_X - RETURN_CAP - 0.14
     draw.rect(MET3, edge, 0.3, -23.3, RETURN_Y)
+    # The two return plates meet above the out line, so both vss pins are one net inside the block.
     draw.rect(MET3, -RETURN_X, RETURN_Y + RETURN_CAP - 0.5, 0.0, RETURN_Y + RETURN_CAP + 0.14)
     tap(draw, edge + 0.34, 0.3, edge + 3.34, 0.8)
     draw.via(edge + 1.84, 0.55, 1, 3)
     draw.rect(MET2, edge + 0.34, 0.3, edge + 3.34, 0.8)
-    side = draw.rect(MET4, edge, RETURN_Y + 0.2, -RETURN_X - RETURN_CAP + 0.4, RETURN_Y + RETURN_CAP - 0.2)
+    side = draw.rect(MET4, edge, RETURN_Y + 0.2, edge + 2.0, RETURN_Y + RETURN_CAP - 0.2)
 
-    # ct from the pair bus up to the return MIM
+    # lift ct from the pair bus to the return MIM
     draw.via(-3.0, PAIR_Y + 7.15, 1, 4)
     draw.rect(MET4, -3.4, PAIR_Y + 6.95, -RETURN_X - 0.1, RETURN_Y + 0.5)
     return strap, side, (edge + 0.34, 0.3, edge + 3.34, 0.8)
@@ -510,15 +515,15 @@ def draw_doubler(layout):
     top = RETURN_Y + RETURN_CAP + 3.0
 
     doubler_pair(draw, PAIR_Y)
-    strap, side, ground = doubler_half(draw, PAIR_Y - 0.585, top)
+    strap, side, ground = doubler_half(draw, PAIR_Y - 0.585)
     with draw.placed(db.DTrans(db.DTrans.M90)):
-        doubler_half(draw, PAIR_Y - 1.135, top)
+        doubler_half(draw, PAIR_Y - 1.135)
 
-    # out up the middle to the top edge
+    # run out up the middle to the top edge
     draw.rect(MET4, -1.5, PAIR_Y + 6.0, 1.5, top)
     out = draw.rect(MET4, -15.0, top - 2.5, 15.0, top)
 
-    # bias and supply to the bottom edge
+    # bring vbias and vdd to the bottom edge
     draw.rect(MET1, -0.8, 0.95, 0.8, 1.2)
     draw.rect(MET1, -0.3, 0.0, 0.3, 1.2)
     draw.via(1.3, PAIR_Y - 3.25, 1, 2)
@@ -538,6 +543,7 @@ def draw_doubler(layout):
     }
     return finish(cell, pins)
 
+
 def finish(cell, pins):
     """Move the cell so its corner is at the origin, draw the boundary and move the pins with it."""
     box = cell.dbbox()
@@ -550,13 +556,11 @@ def finish(cell, pins):
 
 def write_block(cell, pins, path):
     """Write one block as its own top cell with a label on every pin."""
-    layout = cell.layout()
+    draw = Drawing(cell.layout(), cell)
     for name, shapes in pins.items():
         for spec, box in shapes:
-            centre = box.center()
-            cell.shapes(layout.layer(*LABELS[spec])).insert(db.DText(name, centre.x, centre.y))
-            cell.shapes(layout.layer(*spec)).insert(db.DText(name, centre.x, centre.y))
-    layout.write(str(path), db.SaveLayoutOptions())
+            draw.label(spec, box.center().x, box.center().y, name)
+    cell.layout().write(str(path))
 
 
 def main():
