@@ -6,6 +6,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+import bank_doubler
+
 # Layers (GDS layer, datatype)
 NWELL = (64, 20)
 DIFF = (65, 20)
@@ -227,9 +229,15 @@ def via1_at(cell, x, y):
 
 
 def pin(cell, layer, box, text, pins):
-    """Label a port on its metal and keep its box for the level above."""
-    label(cell, layer, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, text)
+    """Keep a port's metal box for the level above."""
     pins.setdefault(text, []).append((layer, db.DBox(*box)))
+
+
+def label_pins(cell, pins):
+    """Label every kept port box on its metal."""
+    for text, boxes in pins.items():
+        for layer, box in boxes:
+            label(cell, layer, box.center().x, box.center().y, text)
 
 
 # QVCO core
@@ -473,13 +481,215 @@ def draw_qvco_core(layout):
 
 # Assembly
 
+CENTRE = 110.5
+BANK_Y = 12.0
+CORE_Y = 64.0
+
+
+def draw_honquad_core(layout, qvco, bank, doubler):
+    cell = layout.create_cell("honquad_core")
+    pins = {}
+    qvco_cell, qvco_pins = qvco
+    bank_cell, bank_pins = bank
+    doubler_cell, doubler_pins = doubler
+
+    def flip(x):
+        return 2 * CENTRE - x
+
+    def both(layer, x1, y1, x2, y2):
+        rect(cell, layer, x1, y1, x2, y2)
+        rect(cell, layer, flip(x1), y1, flip(x2), y2)
+
+    def both_via(x1, y1, x2, y2, low, high):
+        via(cell, x1, y1, x2, y2, low, high)
+        via(cell, flip(x2), y1, flip(x1), y2, low, high)
+
+    # place the halves, I on the left and Q mirrored on the right
+    core_top = CORE_Y + qvco_cell.dbbox().height()
+    doubler_y = core_top + 8.0
+    mirror = db.DTrans(db.DTrans.M90)
+    for child, y in ((bank_cell, BANK_Y), (qvco_cell, CORE_Y), (doubler_cell, doubler_y)):
+        cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(0, y)))
+        cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(2 * CENTRE, y) * mirror))
+
+    def placed(pin_list, y):
+        return [(layer, box.moved(db.DVector(0, y))) for layer, box in pin_list]
+
+    # bottom buses, one per net, each with its pin at the bottom edge
+    buses = ["vtail", "vgsw", "vvar", "vtune", "vbias", "b0", "b1", "b2", "b3", "vdd", "vss"]
+    bus_y = {net: 1.0 + index for index, net in enumerate(buses)}
+    spans = {net: [] for net in buses}
+
+    def drop(net, x1, x2, top):
+        both(MET2, x1, bus_y[net], x2, top)
+        both_via(x1, bus_y[net], x2, bus_y[net] + 0.5, 2, 3)
+        spans[net] += [x1, x2, flip(x1), flip(x2)]
+
+    # bank tank straps up to the core straps
+    bank_top = BANK_Y + bank_cell.dbbox().height()
+    both_via(0.0, bank_top - 1.5, 32.5, bank_top, 4, 5)
+    both(MET5, 0.0, bank_top - 1.5, 32.5, bank_top + 0.4)
+    both(MET5, 0.0, bank_top - 1.5, 2.8, CORE_Y)
+    both_via(34.6, bank_top - 1.5, 67.5, bank_top, 4, 5)
+    both(MET5, 34.6, bank_top - 1.5, 84.2, bank_top + 0.4)
+    both(MET5, 81.4, bank_top - 1.5, 84.2, CORE_Y)
+
+    # core bias pins across the channel under the core, then down beside the bank
+    levels = {"vgsw": (62.7, 90.5), "vvar": (61.7, 89.0), "vtune": (60.7, 87.5), "vtail": (59.7, 86.0)}
+    for net, (y, turn) in levels.items():
+        layer, box = placed(qvco_pins[net], CORE_Y)[0]
+        both(MET3, box.left, y, box.right, CORE_Y)
+        both_via(box.left, y, box.right, y + 0.5, 2, 3)
+        both(MET2, box.left, y, turn + 0.5, y + 0.5)
+        drop(net, turn, turn + 0.5, y + 0.5)
+    drop("vss", 96.2, 97.2, CORE_Y + 0.8)
+
+    # bank controls and supplies
+    for net in ("b0", "b1", "b2", "b3", "vss"):
+        layer, box = placed(bank_pins[net], BANK_Y)[0]
+        drop(net, box.left, box.right, box.top)
+    layer, box = placed(bank_pins["vdd"], BANK_Y)[0]
+    both_via(34.85, box.bottom, 35.35, box.top, 1, 2)
+    drop("vdd", 34.85, 35.35, box.top)
+
+    # tuning-line decoupling capacitor between the banks
+    mim(cell, CENTRE - 8.0, 20.0, 16, 16)
+    rect(cell, MET4, 115.5, 17.0, 116.1, 21.0)
+    via(cell, 115.5, 17.0, 116.1, 17.6, 2, 4)
+    rect(cell, MET2, 115.5, bus_y["vtune"], 116.0, 17.6)
+    via(cell, 115.5, bus_y["vtune"], 116.0, bus_y["vtune"] + 0.5, 2, 3)
+    rect(cell, MET3, 116.6, 15.5, 117.4, 20.0)
+    via(cell, 116.6, 15.5, 117.4, 16.3, 2, 3)
+    rect(cell, MET2, 116.6, bus_y["vss"], 117.1, 16.3)
+    via(cell, 116.6, bus_y["vss"], 117.1, bus_y["vss"] + 0.5, 2, 3)
+
+    # coupling inputs cross the centre line to the other core's tank
+    bars = {"p": (core_top + 1.6, core_top + 3.6), "n": (core_top + 5.2, core_top + 7.2)}
+    columns = {1: 105.3, 2: 106.5, 3: flip(107.1), 4: flip(105.9)}
+    for low, high in ((50.5, 52.5), (37.0, 39.0)):
+        both(MET3, 104.0, CORE_Y + low, 104.8, CORE_Y + high)
+    # I cp to tq_p, Q cp to ti_n, I cn to tq_n, Q cn to ti_p
+    routes = [
+        (50.6, 51.4, False, columns[3], "p"),
+        (51.7, 52.4, True, columns[2], "n"),
+        (37.1, 37.9, False, columns[4], "n"),
+        (38.2, 38.9, True, columns[1], "p"),
+    ]
+    for low, high, from_q, column, bar in routes:
+        low += CORE_Y
+        high += CORE_Y
+        start, end = (flip(104.8), flip(104.2)) if from_q else (104.2, 104.8)
+        via(cell, start, low, end, high, 3, 4)
+        rect(cell, MET4, min(start, column), low, max(end, column + 0.6), high)
+        via(cell, column, low, column + 0.6, high, 3, 4)
+        bar_low, bar_high = bars[bar]
+        rect(cell, MET3, column, low, column + 0.6, bar_high - 0.2)
+        via(cell, column, bar_low + 0.2, column + 0.6, bar_high - 0.2, 3, 4)
+        via(cell, column - 0.5, bar_low + 0.2, column + 1.1, bar_high - 0.2, 4, 5)
+
+    # tank bars from the coil edge to the centre, the tn strap jumping under the tp bar
+    rect(cell, MET5, 0.0, bars["p"][0], columns[1] + 1.1, bars["p"][1])
+    rect(cell, MET5, 0.0, bars["n"][0], columns[2] + 1.1, bars["n"][1])
+    rect(cell, MET5, columns[3] - 0.5, bars["p"][0], 2 * CENTRE, bars["p"][1])
+    rect(cell, MET5, columns[4] - 0.5, bars["n"][0], 2 * CENTRE, bars["n"][1])
+    both(MET5, 0.0, core_top, 2.8, bars["p"][1])
+    both(MET4, 81.6, core_top - 3.0, 84.0, bars["n"][1])
+    both_via(81.6, bars["n"][0], 84.0, bars["n"][1], 4, 5)
+    for net, bar in (("ti_p", "p"), ("ti_n", "n")):
+        low, high = bars[bar]
+        pin(cell, MET5, (0.0, low, 2.0, high), net, pins)
+        pin(cell, MET5, (flip(2.0), low, flip(0.0), high), net.replace("ti", "tq"), pins)
+
+    # doubler tank straps down to the bars in legs
+    for net, legs in (("tp", (8.0, 26.5)), ("tn", (31.5, 50.0))):
+        layer, box = placed(doubler_pins[net], doubler_y)[0]
+        low, high = bars[net[1]]
+        for x in legs:
+            both(MET4, x, low + 0.2, x + 3.0, box.top)
+            both_via(x, low + 0.2, x + 3.0, high - 0.2, 4, 5)
+
+    # doubler bias, supply and ground along the channel to the centre, then down to the buses
+    verticals = {"vbias": 107.6, "vdd": 108.4, "vss": 109.2}
+    layer, box = placed(doubler_pins["vbias"], doubler_y)[0]
+    both_via(box.left, box.bottom, box.right, box.top, 1, 2)
+    both(MET2, box.left, core_top + 3.0, box.right, box.top)
+    both(MET2, box.left, core_top + 3.0, verticals["vbias"] + 0.4, core_top + 3.4)
+    drop("vbias", verticals["vbias"], verticals["vbias"] + 0.4, core_top + 3.4)
+    layer, box = placed(doubler_pins["vdd"], doubler_y)[0]
+    both(MET2, box.left, core_top + 4.0, box.right, box.top)
+    both(MET2, box.left, core_top + 4.0, verticals["vdd"] + 0.4, core_top + 4.4)
+    drop("vdd", verticals["vdd"], verticals["vdd"] + 0.4, core_top + 4.4)
+    for layer, box in placed(doubler_pins["vss"], doubler_y):
+        both_via(box.left, box.bottom, box.right, box.top, 1, 2)
+        both(MET1, box.left, core_top + 6.5, box.right, box.top)
+    both(MET1, 0.34, core_top + 6.5, verticals["vss"] + 0.4, core_top + 6.9)
+    both_via(verticals["vss"], core_top + 6.5, verticals["vss"] + 0.4, core_top + 6.9, 1, 2)
+    drop("vss", verticals["vss"], verticals["vss"] + 0.4, core_top + 6.9)
+
+    # centring capacitors, two halves per tank with their plates crossed
+    fix_y = core_top + 9.6
+    for x, bottom_bar, top_bar, tab in ((73.0, "n", "p", 5.0), (89.5, "p", "n", 11.0)):
+        for left in (x, flip(x + 14.9)):
+            mim(cell, left, fix_y, 14.9, 14.9)
+        low, high = bars[bottom_bar]
+        both(MET3, x + 1.0, low + 0.2, x + 3.0, fix_y)
+        both_via(x + 1.0, low + 0.2, x + 3.0, high - 0.2, 3, 5)
+        low, high = bars[top_bar]
+        both(MET4, x + tab, low + 0.2, x + tab + 2.0, fix_y + 1.0)
+        both_via(x + tab, low + 0.2, x + tab + 2.0, high - 0.2, 4, 5)
+
+    # output tank capacitor, two halves with their plates crossed, fed from both doublers
+    out_top = doubler_y + doubler_cell.dbbox().height()
+    upper = (CENTRE - 3.675, out_top - 11.0)
+    lower = (CENTRE - 3.675, upper[1] - 1.7 - 7.35)
+    mim(cell, upper[0], upper[1], 7.35, 7.35)
+    mim(cell, lower[0], lower[1], 7.35, 7.35)
+    for name, top_y, bottom_y in (("outp", upper[1], lower[1]), ("outn", lower[1], upper[1])):
+        sign = -1 if name == "outp" else 1
+        riser = sorted((CENTRE + sign * 6.5, CENTRE + sign * 8.0))
+        rect(cell, MET4, riser[0], lower[1] + 2.0, riser[1], out_top)
+        plate = sorted((CENTRE, CENTRE + sign * 6.5))
+        rect(cell, MET4, plate[0], top_y + 3.0, plate[1], top_y + 4.0)
+        rect(cell, MET3, min(riser[0], CENTRE + sign * 3.5), bottom_y + 2.0, max(riser[1], CENTRE + sign * 3.5),
+             bottom_y + 4.0)
+        via(cell, riser[0], bottom_y + 2.0, riser[1], bottom_y + 4.0, 3, 4)
+        layer, box = placed(doubler_pins["out"], doubler_y)[0]
+        if name == "outn":
+            box = db.DBox(flip(box.right), box.bottom, flip(box.left), box.top)
+        rect(cell, MET4, min(box.left, riser[0]), box.bottom, max(box.right, riser[1]), box.top)
+        pin(cell, MET4, (box.left, box.top - 1.0, box.right, box.top), name, pins)
+
+    # centre taps at the coil edges
+    layer, box = placed(doubler_pins["ct"], doubler_y)[0]
+    pin(cell, MET4, (box.left, box.bottom, box.right, box.top), "ct_i", pins)
+    pin(cell, MET4, (flip(box.right), box.bottom, flip(box.left), box.top), "ct_q", pins)
+
+    # buses and their pins at the bottom edge
+    pin_x = 97.8
+    for net in buses:
+        y = bus_y[net]
+        rect(cell, MET3, min(spans[net] + [pin_x]) - 0.2, y, max(spans[net] + [pin_x + 0.4]) + 0.2, y + 0.5)
+        rect(cell, MET2, pin_x, 0.0, pin_x + 0.4, y + 0.5)
+        via(cell, pin_x, y, pin_x + 0.4, y + 0.5, 2, 3)
+        pin(cell, MET2, (pin_x, 0.0, pin_x + 0.4, 0.5), net, pins)
+        pin_x += 0.9
+
+    label_pins(cell, pins)
+    return cell, pins
+
 
 def main():
     target = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/honquad_core.gds")
     layout = db.Layout()
     layout.dbu = 0.001
     print("drawing qvco_core")
-    draw_qvco_core(layout)
+    qvco = draw_qvco_core(layout)
+    print("drawing band_bank")
+    bank = bank_doubler.draw_band_bank(layout)
+    print("drawing doubler")
+    doubler = bank_doubler.draw_doubler(layout)
+    print("assembling honquad_core")
+    draw_honquad_core(layout, qvco, bank, doubler)
     target.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(target))
     print(f"wrote {target}")
