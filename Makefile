@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNERS ?= tt,slow,fast
 JOBS ?= 4
 
-.PHONY: all check test signoff pending lo tuning clean
+.PHONY: all check test signoff pending lo tuning crossings clean
 
 all: check
 
@@ -36,6 +36,29 @@ tuning:
 	signoff sim $(CONFIG) tuning --corner $(CORNERS) --at code=0,8,15 \
 		--at vtune=0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.3,1.4,1.5,1.6 --out build/tuning -j $(JOBS)
 	$(PYTHON) benches/tuning_table.py build/tuning > doc/tuning.rst
+
+# run the shortest bench of each block once at the crossings of the corners, outside CI, and record them in
+# doc/crossings.rst; use -j 2 at most
+CROSSINGS := crossings/honquad_crossings.toml
+CROSSING_RUNS := slow_hot/lo slow_hot/startup \
+	fast_low_supply/lo fast_low_supply/startup fast_low_supply/prescaler \
+	ss_passives_low/trim ss_passives_low/lo ff_passives_high/trim ff_passives_high/lo \
+	sf_cold/prescaler sf_hot/prescaler fs_cold/prescaler fs_hot/prescaler
+
+crossings:
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	git rev-parse --short HEAD > build/crossings/commit
+	git status --porcelain --untracked-files=no -- cells benches crossings > build/crossings/changes
+	$(MAKE) $(CROSSING_RUNS:%=build/crossings/%/sim.log)
+	$(PYTHON) benches/crossings_table.py build/crossings doc/crossings.rst $(CROSSING_RUNS)
+
+# record the command and its exit status beside the log, so that a failed run is recorded too
+build/crossings/%/sim.log:
+	@mkdir -p $(@D)
+	@echo "signoff sim $(CROSSINGS) $(*F) --corner $(*D) --samples 0$(if $(filter prescaler,$(*F)), --at fin=1.6e9) --out $(@D)/out" > $(@D)/command
+	@echo "running $(*F) at $(*D)"
+	@$$(cat $(@D)/command) > $(@D)/sim.log.part 2>&1; echo $$? > $(@D)/status; mv $(@D)/sim.log.part $@
 
 clean:
 	rm -rf build
