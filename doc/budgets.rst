@@ -18,7 +18,8 @@ names the run that set it, on the schematic.
    * - Doubler gate level
      - vbias of about 1.35 V from a replica
      - 0.915 of the supply (1.63 V at tt, 1.47 V at slow)
-     - The tank floats one switch threshold below vgsw, so the doubler takes the rest of the supply
+     - The tank's DC level is vbias less the doubler's Vgs (0.85, 0.63 and 1.07 V at tt, slow and fast, operating
+       points of bench startup), so a doubler gate near the rail leaves the tail and the switch pair their headroom
    * - Doubler body
      - substrate
      - ct, in an isolated p-well
@@ -33,7 +34,8 @@ names the run that set it, on the schematic.
      - A tail capacitor made the cores squeg (doc/design_notes.rst)
    * - Varactor
      - about 250 um^2 a side
-     - 100 um^2 a side (w=10 l=0.5, 20 fingers) behind 1 pF of MIM
+     - 100 um^2 a side (w=10 l=0.5, 20 fingers) behind 2.03 pF of MIM (two 25 x 20 um units, from the kit's model
+       at tt)
      - The kit's cap_var_lvt gives 8.5 fF/um^2 at accumulation, and short fingers keep its well resistance low
    * - Centring capacitor
      - 0.6 pF a side

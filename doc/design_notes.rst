@@ -13,8 +13,10 @@ needed a doubler gate of 1.87 V at tt and 2.04 V at slow. The tail fell to 0.1 V
 where the stack carried 0.45 mA (bench gate_bias with the plan's stack). The fix has three parts. The doubler pair sits
 in an isolated p-well with its body on ct, the switch and coupling gates are AC-coupled and biased from a replica one
 switch Vgs above a tail Vds of about 0.2 V (vgsw), and the doubler gates are held at 0.915 of the supply. The tank's
-DC level then floats one threshold below the switch gates, and bench gate_bias gives 1.51, 1.42 and 1.59 mA a stack at
-tt, slow and fast.
+DC level is then vbias less the doubler's Vgs, not a threshold below the switch gates. With vgsw near 1.095 V at every
+corner, the tank sits at 0.85 V at tt (0.24 V below the switch gates), 0.63 V at slow and 1.07 V at fast (operating
+points of bench startup). Bench gate_bias gives 1.51, 1.42 and 1.58 mA a stack at tt, slow and fast, measured in the
+real core since the bench biases the real cells.
 
 Coexisting rotations
 --------------------
@@ -46,8 +48,10 @@ Clock buffer latch at the slow corner
 
 The first clock buffer used self-biased CMOS inverters with enable switches and a weak cross-coupled pair. At slow, Vtn
 plus Vtp left almost no overdrive, the first stage's gain at 1.35 GHz was about 0.7, the cross pair latched and div8
-never toggled. NMOS common-source stages with res_high_po loads replaced the inverters, and the path now divides by 8
-at every corner up to 1.45 GHz and at slow down to 0.10 V differential peak (bench prescaler).
+never toggled. NMOS common-source stages with res_high_po loads replaced the inverters, and the path divided by 8
+at every corner up to 1.45 GHz and at slow down to 0.10 V differential peak (bench prescaler). With the estimated wire
+loads inside the buffer and the divider, it divides by 8 at 1.6 GHz at tt, slow and fast from the 563 mV drive (row
+prescaler_division_highest), and at slow and fast up to 2.3 GHz.
 
 Squegging with a tail capacitor
 -------------------------------
@@ -61,11 +65,19 @@ common-mode instability that the capacitor was meant to cure was in fact the swi
 Slow varactor bias
 ------------------
 
-vvar fed the four varactor-gate networks (1 pF of MIM and the varactor, each through 20 kohm) from a 10 uA Vgs
+vvar fed the four varactor-gate networks (2.03 pF of MIM and the varactor, each through 22 kohm) from a 10 uA Vgs
 multiplier. After enable it crept from 0.9 V at 100 ns to 1.15 V at 900 ns (bench startup at tt), and the core
 frequency drifted by 4% over that time. With en high from the start it still moved by about 20 mV over 300 ns, because
 the swing on the varactor gates shifts their DC level. The multiplier now runs at 30 uA with resistors a third as
 large.
+
+This is not yet enough. Until gate_bias was biased into the real core, its bench loaded vvar with a stand-in about 25
+times too light and showed vvar settled within 200 ns. With the real varactor-gate networks, vvar comes within 2% of
+its final value 438, 713 and 290 ns after enable at tt, slow and fast (vvar_settle_ns of bench gate_bias), because the
+30 uA branch must charge about 12 pF of MIM and varactor by more than 1 V. The start-up row judges amplitude only, so
+it still passes, but the output 270 to 300 ns after enable at code 8, 0.9 V reads 2516.6, 2444.6 and 2610.0 MHz at tt,
+slow and fast (bench startup), against 2473.2, 2364.8 and 2589.9 MHz with en high from the start (bench rotation), on
+the same cells. The fix belongs in gate_bias (a stronger or longer vvar boost, or more current) and is open.
 
 Coupling-gate resistor noise
 ----------------------------

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit was sized, and a second reading of the plan and the specification added three
-cases (R2-1 to R2-3). Each row gives the failing case, its severity, the fix in the design, and the test or run that
+cases (R2-1 to R2-3). A reading of the first circuit added the R3 cases. Each row gives the failing case, its severity, the fix in the design, and the test or run that
 covers it. A test that does not exist yet is named with the part that will bring it, and the part stands in
 signoff/pending.
 
@@ -22,12 +22,12 @@ signoff/pending.
      - Each coupling gate is driven through a MIM and a 6.5 kohm res_high_po, which lags the other tank by tens of
        degrees, so one rotation (Q lagging I) is the only stable mode. A 2 kohm resistor still let both modes live
        (doc/design_notes.rst).
-     - Rows rotation_unique and rotation_frequency on bench rotation at tt (both starts settle with Q lagging,
-       0.45 MHz apart). lo prints the rotation in every run.
+     - Rows rotation_unique and rotation_frequency on bench rotation at tt, slow and fast (both starts settle with Q
+       lagging, 0.45, 0.40 and 0.33 MHz apart). lo and startup print the rotation in every run.
    * - DR-2
      - The varactor tuned only below 0.7 V with its gate on the tank.
      - serious
-     - Each varactor gate is coupled through 1 pF of MIM and held at vvar (about 1.2 V) through 20 kohm.
+     - Each varactor gate is coupled through 2.03 pF of MIM and held at vvar (about 1.2 V) through 22 kohm.
      - ``make tuning`` at tt, slow and fast, recorded in doc/tuning.rst; rows output_frequency_typical and
        band_coverage.
    * - DR-3
@@ -37,7 +37,7 @@ signoff/pending.
        switch gates are AC-coupled and biased from a replica (vgsw), and the doubler gates sit about 0.15 V under the
        rail (doc/design_notes.rst).
      - Row stack_current_rise (lo prints stack_quiet_ma and stack_ma at every corner) and row tail_headroom on bench
-       gate_bias.
+       gate_bias, which biases the real core.
    * - DR-4
      - The drawn core had no configuration that runs DRC and LVS.
      - serious
@@ -62,9 +62,9 @@ signoff/pending.
    * - DR-8
      - The core can run above the divider's 1.35 GHz in test mode.
      - minor
-     - The divider is run at 1.45 GHz and the trim tool refuses a count above that rate.
-     - Row prescaler_division_highest at every corner; tests/test_trim.py; the counter's timing at 5.5 ns comes with
-       the logic part.
+     - The divider is run at 1.6 GHz (R3-4) and the trim tool refuses a count above that rate.
+     - Row prescaler_division_highest at every corner; tests/test_trim.py; the counter's timing comes with the logic
+       part.
    * - DR-9
      - A dead div8 leaves done low forever.
      - minor
@@ -90,3 +90,22 @@ signoff/pending.
      - The trim bench measures each candidate at 0.2 and 1.6 V and scores exactly the code that the trim tool's
        select_code returns.
      - Row band_coverage on bench trim; tests/test_trim.py and tests/test_trim_search.py.
+   * - R3-4
+     - The core reaches 1.563 GHz at fast, code 0, 1.6 V tuning, above the 1.45 GHz at which the divider was shown to
+       work, and the trim tool refused healthy counts such as 19,021 at tt, code 0, 1.6 V.
+     - serious
+     - The divider is shown at 1.6 GHz, and the trim tool accepts counts up to a 1600 MHz core (20,480 counts over
+       1024 cycles). div8 is to be timed at 5.0 ns.
+     - Row prescaler_division_highest at 1.6 GHz at every corner, and the prescaler at 1.6 GHz at ff, 1.62 V, 85 C and
+       at sf and fs in doc/crossings.rst (``make crossings``); tests/test_trim.py with 19,021 counts. The timing at
+       5.0 ns comes with the logic part.
+   * - R3-6
+     - Minor cases: the gate_bias bench biased a copy of the stacks, the lo code search could walk on a stale measure,
+       the clock buffer and the divider carried no internal wire loads, the rotation rows ran at tt only, and the
+       documents gave the varactor's series MIM and the tank's DC level wrongly.
+     - minor
+     - The gate_bias bench biases the real core with its coils. A missing crossing ends the lo run. Both cells carry
+       estimated wire loads. The rotation rows hold at every corner. The documents give 2.03 pF and the tank at vbias
+       less the doubler's Vgs.
+     - Row tail_headroom on bench gate_bias; bench lo; rows prescaler_division, prescaler_division_highest and
+       buffer_load_change; rows rotation_unique and rotation_frequency at tt, slow and fast.
