@@ -72,11 +72,6 @@ def read_run(folder, bench):
     return run
 
 
-def corner_text(corner):
-    passives = f"res {corner['res']}, cap {corner['cap']}" if "res" in corner else "res and cap typical"
-    return f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']:g} C, {passives}"
-
-
 def table(header, rows, widths):
     """An RST list-table."""
     lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
