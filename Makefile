@@ -1,22 +1,24 @@
 # Honquad build and checks
 
 CONFIG := signoff/honquad.toml
+CORE_CONFIG := signoff/honquad_core.toml
 PYTHON ?= python3
 CORNERS ?= tt,slow,fast
 JOBS ?= 4
 
-.PHONY: all check test signoff pending lo tuning crossings clean
+.PHONY: all check test signoff pending lo layout picture tuning crossings clean
 
 all: check
 
-# run the known-answer tests, then the whole sign-off, then print what is open
+# run the known-answer tests, then the whole sign-off of the drawn core and of the whole circuit, then print what is
+# open; both configurations run even when the first fails, so that every failure is printed
 check: test signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+signoff: layout
+	status=0; signoff run $(CORE_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -27,9 +29,12 @@ lo:
 	signoff sim $(CONFIG) lo --corner tt --samples 0
 
 # draw the core into build/layout
-.PHONY: layout
 layout:
 	$(PYTHON) layout/honquad_core.py build/layout/honquad_core.gds
+
+# draw the core's picture for the README
+picture: layout
+	$(PYTHON) layout/picture.py build/layout/honquad_core.gds doc/core_layout.png
 
 # sweep the tuning curves at codes 0, 8 and 15 and record them in doc/tuning.rst
 tuning:

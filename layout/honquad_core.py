@@ -1000,8 +1000,8 @@ def draw_honquad_core(layout, qvco, bank, doubler):
     # place the centring capacitors, two halves per tank with their plates crossed
     fix_y = core_top + 9.6
     for x, bottom_bar, top_bar, tab in ((73.0, "n", "p", 5.0), (89.5, "p", "n", 11.0)):
-        for left in (x, flip(x + 14.9)):
-            mim(draw, left, fix_y, 14.9, 14.9)
+        for left in (x, flip(x + 13.2)):
+            mim(draw, left, fix_y, 13.2, 13.2)
         low, high = bars[bottom_bar]
         both(MET3, x + 1.0, low + 0.2, x + 3.0, fix_y)
         both_via(x + 1.0, low + 0.2, x + 3.0, high - 0.2, 3, 5)
