@@ -1,8 +1,9 @@
 Prescaler path from a tank-like differential sine
 .param fin=1.35e9
-* The smallest core amplitude that lo measured at any corner, 563 mV differential peak at fast
-* (signoff sim signoff/honquad.toml lo --corner tt,slow,fast --samples 0, 2026-12-22).
-.param ain=0.563
+* The smallest core amplitude that lo measured at any corner, 470 mV differential peak on the extracted core at fast
+* (signoff sim signoff/honquad.toml lo --corner fast --samples 0, 2026-12-23; 475 mV at tt, and slow reads the
+* largest on the schematic).
+.param ain=0.470
 
 * supply
 vdd vdd 0 {vdd}
