@@ -45,10 +45,16 @@ tuning:
 # run the shortest bench of each block once at the crossings of the corners, outside CI, and record them in
 # doc/crossings.rst; use -j 2 at most
 CROSSINGS := crossings/honquad_crossings.toml
-CROSSING_RUNS := slow_hot/lo slow_hot/startup \
-	fast_low_supply/lo fast_low_supply/startup fast_low_supply/prescaler \
+CROSSING_RUNS := slow_hot/lo slow_hot/startup slow_hot/prescaler_low_drive \
+	fast_low_supply/lo fast_low_supply/startup fast_low_supply/prescaler fast_low_supply/prescaler_low_drive \
 	ss_passives_low/trim ss_passives_low/lo ff_passives_high/trim ff_passives_high/lo \
-	sf_cold/prescaler sf_hot/prescaler fs_cold/prescaler fs_hot/prescaler
+	sf_cold/prescaler sf_hot/prescaler fs_cold/prescaler fs_hot/prescaler \
+	sf_cold/prescaler_low_drive sf_hot/prescaler_low_drive fs_cold/prescaler_low_drive fs_hot/prescaler_low_drive
+
+# The low drive is the smallest core amplitude that lo measured at the crossings, 421 mV differential peak
+# (lo at slow_hot, make crossings on commit 0662d45), below the prescaler bench's own 563 mV.
+ARGS_prescaler := --at fin=1.6e9
+ARGS_prescaler_low_drive := --at fin=1.6e9 --at ain=0.421
 
 crossings:
 	rm -rf build/crossings
@@ -56,12 +62,13 @@ crossings:
 	git rev-parse --short HEAD > build/crossings/commit
 	git status --porcelain --untracked-files=no -- cells benches crossings > build/crossings/changes
 	$(MAKE) $(CROSSING_RUNS:%=build/crossings/%/sim.log)
+	git diff --name-only $$(cat build/crossings/commit) -- cells layout benches signoff crossings > build/crossings/moved
 	$(PYTHON) benches/crossings_table.py build/crossings doc/crossings.rst $(CROSSING_RUNS)
 
 # record the command and its exit status beside the log, so that a failed run is recorded too
 build/crossings/%/sim.log:
 	@mkdir -p $(@D)
-	@echo "signoff sim $(CROSSINGS) $(*F) --corner $(*D) --samples 0$(if $(filter prescaler,$(*F)), --at fin=1.6e9) --out $(@D)/out" > $(@D)/command
+	@echo "signoff sim $(CROSSINGS) $(patsubst %_low_drive,%,$(*F)) --corner $(*D) --samples 0$(if $(ARGS_$(*F)), $(ARGS_$(*F))) --out $(@D)/out" > $(@D)/command
 	@echo "running $(*F) at $(*D)"
 	@$$(cat $(@D)/command) > $(@D)/sim.log.part 2>&1; echo $$? > $(@D)/status; mv $(@D)/sim.log.part $@
 

@@ -21,6 +21,7 @@ FIGURES = {
 SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<body>.*)$")
 ROW = re.compile(r"^row (?P<name>\w+), (?P<status>[^:]+): (?P<detail>.*)$")
 FIGURE = re.compile(r"^(?P<name>\w+)=(?P<value>\S+)$")
+NOTE = "Not a sign-off."
 
 
 class RecordError(Exception):
@@ -46,7 +47,7 @@ def load(path, seen=()):
 
 def read_run(folder, bench):
     """Command, exit status, figures, rows and error of one run of a bench."""
-    run = {"command": None, "status": None, "figures": {}, "where": "", "rows": [], "error": None}
+    run = {"command": None, "status": None, "figures": {}, "where": "", "netlists": "", "rows": [], "error": None}
     try:
         run["command"] = (folder / "command").read_text().strip()
         run["status"] = int((folder / "status").read_text().strip())
@@ -55,6 +56,9 @@ def read_run(folder, bench):
         raise RecordError(f"{folder} holds no complete run ({error})") from error
 
     for line in lines:
+        if line.startswith(NOTE):
+            run["netlists"] = line[len(NOTE):].split(";")[0].strip()
+            continue
         row = ROW.match(line)
         if row:
             run["rows"].append((row["name"], row["status"].strip(), row["detail"].strip()))
@@ -102,13 +106,18 @@ def main(argv):
         changes = [line[3:].strip() for line in changes if line.strip()]
     except OSError:
         commit, changes = None, []
+    try:
+        moved = [line.strip() for line in (out / "moved").read_text().splitlines() if line.strip()]
+    except OSError:
+        moved = None
     row_corners = {row["name"]: row.get("corners") for row in rows}
     stretch = {row["name"] for row in rows if row.get("stretch")}
 
     # Read every expected run, and count what is missing or void
     runs, problems, missing = {}, [], []
     for name in expected:
-        corner, _, bench = name.partition("/")
+        corner, _, label = name.partition("/")
+        bench = label.removesuffix("_low_drive")
         if corner not in corners or not bench:
             print(f"crossings_table: error: {name} names no crossing corner of {CONFIG}", file=sys.stderr)
             return 1
@@ -116,7 +125,8 @@ def main(argv):
         try:
             runs[name] = read_run(out / name, bench)
         except RecordError as error:
-            runs[name] = {"command": None, "status": None, "figures": {}, "where": "", "rows": [], "error": str(error)}
+            runs[name] = {"command": None, "status": None, "figures": {}, "where": "", "netlists": "", "rows": [],
+                          "error": str(error)}
             missing.append(name)
         run = runs[name]
         if run["error"]:
@@ -146,6 +156,11 @@ def main(argv):
         f" defined in {CONFIG}, which includes the sign-off configuration, so every row of the specification is"
         " judged there as well. A row that the specification sets at fewer corners is judged for information.",
         "",
+        "The Netlists column repeats signoff's note of the blocks that were simulated from their schematic. A block"
+        " that it does not name, such as the drawn core, was simulated from its extracted layout. A prescaler run"
+        " with ain in its condition is driven at the smallest core amplitude that lo measured at the crossings, in"
+        " place of the bench's own drive.",
+        "",
         "Corners",
         "-------",
         "",
@@ -159,7 +174,8 @@ def main(argv):
     lines += ["Results", "-------", ""]
     result_rows = []
     for name in expected:
-        corner, _, bench = name.partition("/")
+        corner, _, label = name.partition("/")
+        bench = label.removesuffix("_low_drive")
         run = runs[name]
         if run["error"]:
             figures = f"no figures: {run['error']}"
@@ -173,8 +189,8 @@ def main(argv):
         if run["status"]:
             figures += f" (signoff sim exit status {run['status']})"
         judged = "; ".join(f"{row} {status}" for row, status, _ in run["rows"]) or "no row judged"
-        result_rows.append([corner, bench, figures, judged])
-    lines += table(["Corner", "Bench", "Figures", "Rows"], result_rows, [14, 10, 46, 30])
+        result_rows.append([corner, bench, figures, judged, run["netlists"]])
+    lines += table(["Corner", "Bench", "Figures", "Rows", "Netlists"], result_rows, [12, 9, 40, 25, 14])
 
     lines += ["Misses", "------", ""]
     if problems:
@@ -186,7 +202,12 @@ def main(argv):
     lines += ["Commands", "--------", "", "Each result above was made by one command, run from the project's root"]
     lines[-1] += f" on the cells of commit {commit}." if commit else ", on a commit that was not recorded."
     if changes:
-        lines[-1] += " These files differed from that commit: " + ", ".join(changes) + "."
+        lines[-1] += " These files differed from that commit when the runs started: " + ", ".join(changes) + "."
+    if moved is None:
+        lines[-1] += " Whether the sources moved while the runs went on was not recorded."
+    elif moved:
+        lines[-1] += (" These sources moved while the runs went on, so runs made at different times may have used"
+                      " different versions of them: " + ", ".join(moved) + ".")
     lines.append("")
     for name in expected:
         command = runs[name]["command"] or "(no command recorded)"
