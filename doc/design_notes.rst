@@ -73,11 +73,12 @@ large.
 
 This is not yet enough. Until gate_bias was biased into the real core, its bench loaded vvar with a stand-in about 25
 times too light and showed vvar settled within 200 ns. With the real varactor-gate networks, vvar comes within 2% of
-its final value 438, 713 and 290 ns after enable at tt, slow and fast (vvar_settle_ns of bench gate_bias), because the
-30 uA branch must charge about 12 pF of MIM and varactor by more than 1 V. The start-up row judges amplitude only, so
-it still passes, but the output 270 to 300 ns after enable at code 8, 0.9 V reads 2516.6, 2444.6 and 2610.0 MHz at tt,
-slow and fast (bench startup), against 2473.2, 2364.8 and 2589.9 MHz with en high from the start (bench rotation), on
-the same cells. The fix belongs in gate_bias (a stronger or longer vvar boost, or more current) and is open.
+its final value 438, 713 and 290 ns after enable at tt, slow and fast with the core's schematic, and 508, 700 and 313
+ns with its extracted layout (vvar_settle_ns of bench gate_bias), because the 30 uA branch must charge about 12 pF of
+MIM and varactor by more than 1 V. The start-up row judges amplitude only, so it still passes, but the output 270 to
+300 ns after enable at code 8, 0.9 V reads 2516.6, 2444.6 and 2610.0 MHz at tt, slow and fast (bench startup), against
+2473.2, 2364.8 and 2589.9 MHz with en high from the start (bench rotation), on the same schematic cells. The fix
+belongs in gate_bias (a stronger or longer vvar boost, or more current) and is open.
 
 Coupling-gate resistor noise
 ----------------------------
