@@ -39,12 +39,14 @@ names the run that set it, on the schematic.
      - The kit's cap_var_lvt gives 8.5 fF/um^2 at accumulation, and short fingers keep its well resistance low
    * - Centring capacitor
      - 0.6 pF a side
-     - 0.9 pF differential between the tank nodes (1.8 pF a side seen differentially)
-     - Sets code 9 nearest mid band at tt, 0.9 V
+     - two crossed halves of 13.2 x 13.2 um between the tank nodes (0.70 pF differential at tt)
+     - Sets code 9 nearest mid band at tt, 0.9 V on the extracted core, whose wiring and MIM plate overlap add about
+       0.4 pF a side (doc/design_notes.rst)
    * - Core amplitude
      - 0.4 V differential peak
-     - 0.58 V at tt (lo at tt)
-     - The tank's loaded resistance is higher than the plan's 650 ohm estimate
+     - 0.475 V at tt and 0.470 V at fast (lo on the extracted core)
+     - The tank's loaded resistance is higher than the plan's 650 ohm estimate, and the 2 kohm coupling network
+       loads it more than the first 6.5 kohm one
    * - Gate-bias power
      - 0.25 mW
      - 0.30 mW at tt (bench gate_bias)

@@ -99,3 +99,26 @@ which meets the stretch limit. The FOM reads -165.7, -167.1 and -165.2 dBc/Hz, s
 On the same commit both starts settled with Q lagging I at tt, slow and fast, 0.45, 0.40 and 0.33 MHz apart
 (bench rotation), and the core amplitude in the noise bench at tt fell from 505 to 482 mV.
 
+Extracted tank capacitance
+--------------------------
+
+The first extraction of the drawn core put about 365 fF of wiring on each tank node (signoff extract on
+honquad_core), and the lo bench at tt chose code 4 where the schematic chose code 9. About 210 fF of it is Magic's
+met4-over-met3 overlap inside every MIM, counted on top of the MIM device, so it scales with the tank's MIM area (about
+4% of each MIM). The sign-off simulates this netlist, so the band is centred on it. The centring MIM halves went from
+14.9 to 13.2 um, and code 9 again sits nearest mid band at tt (2.4436 GHz before the neighbour check, lo at tt on the
+extracted core). If the overlap is not real, a part would run about 3% higher than the extracted netlist, about two
+codes, which the trim takes up because the extracted fast corner still chooses code 12 of 15.
+
+Drawing the core
+----------------
+
+The layout script met these rules while the core was drawn, each found by the kit's DRC on a block alone. A poly bar
+that joins gate fingers must stay 0.1 um clear of the diffusion (poly.4). Metal 4 beside a MIM top plate wider than
+3 um needs 0.4 um (met4.5b). A MIM's bottom plate needs 1.34 um to unrelated metal 3 (capm.11) and 1.2 um to another
+MIM's bottom plate (capm.2b), which set the bank's unit pitch and where the plate vias can go. Two p-taps 0.1 um apart
+fail the implant spacing (psdm.1), so one implant covers both. A via 4 needs a 1.6 um metal 5 pad and a 1.42 um metal
+4 pad. Magic extracts a res_high_po as the length of its body marker, so the bodies are drawn at the netlist's full
+length. Port labels sit only in the top cell, because labels in the two qvco_core instances would merge the I and Q
+tank nets when the layout is flattened.
+
