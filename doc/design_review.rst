@@ -41,8 +41,12 @@ signoff/pending.
    * - DR-4
      - The drawn core had no configuration that runs DRC and LVS.
      - serious
-     - The core gets signoff/honquad_core.toml of kind analog when it is drawn.
-     - Not built yet: the layout part, listed in signoff/pending.
+     - The drawn core has signoff/honquad_core.toml of kind analog, with DRC, LVS, capacitance extraction and the row
+       core_output_amplitude, and the planted layout fault tests/faults/coupling_drain_tank.patch. Every row of
+       signoff/honquad.toml simulates the extracted core.
+     - ``signoff run signoff/honquad_core.toml`` in CI: LVS matches (265 devices, 19 ports), the KLayout deck passes,
+       and the fault fails LVS. Magic's licon.16 on the varactor gates is a tool row in signoff/pending, with
+       tests/test_layout.py standing in.
    * - DR-5
      - The amplitude budget ignored the coupling pair's share of the tail current.
      - minor
@@ -90,6 +94,14 @@ signoff/pending.
      - The trim bench measures each candidate at 0.2 and 1.6 V and scores exactly the code that the trim tool's
        select_code returns.
      - Row band_coverage on bench trim; tests/test_trim.py and tests/test_trim_search.py.
+   * - R3-1
+     - Device noise across the tank at the carrier was 17 dB above the tank's own. The four 6.5 kohm coupling-gate
+       resistors gave 61.5% of the noise power, so the estimate read -103.2 dBc/Hz at tt (stretch limit -105).
+     - serious for the stretch row
+     - The coupling resistor is 2 kohm with a 4.5 x 4.5 um MIM on the gate for the same lag, and the band was
+       re-centred with the centring MIMs (doc/design_notes.rst, coupling-gate resistor noise).
+     - Rows phase_noise and fom on bench noise at tt, slow and fast, which also lists the contributions at the carrier
+       by device; rows rotation_unique and rotation_frequency at every corner.
    * - R3-4
      - The core reaches 1.563 GHz at fast, code 0, 1.6 V tuning, above the 1.45 GHz at which the divider was shown to
        work, and the trim tool refused healthy counts such as 19,021 at tt, code 0, 1.6 V.
@@ -99,13 +111,21 @@ signoff/pending.
      - Row prescaler_division_highest at 1.6 GHz at every corner, and the prescaler at 1.6 GHz at ff, 1.62 V, 85 C and
        at sf and fs in doc/crossings.rst (``make crossings``); tests/test_trim.py with 19,021 counts. The timing at
        5.0 ns comes with the logic part.
+   * - R3-5
+     - The kit's LVS setup adds parallel cap_var_lvt fingers by w and knows no vm, so ``w=10 l=0.5 vm=20`` could not
+       match twenty drawn fingers.
+     - serious
+     - The netlist writes every varactor finger, MIM unit and MIM half as its own instance, as drawn, so each also
+       draws its own mismatch.
+     - LVS of honquad_core in signoff/honquad_core.toml.
    * - R3-6
      - Minor cases: the gate_bias bench biased a copy of the stacks, the lo code search could walk on a stale measure,
        the clock buffer and the divider carried no internal wire loads, the rotation rows ran at tt only, and the
-       documents gave the varactor's series MIM and the tank's DC level wrongly.
+       documents gave the varactor's series MIM and the tank's DC level wrongly, and the centring and output MIMs put
+       their bottom-plate parasitic on one side only.
      - minor
      - The gate_bias bench biases the real core with its coils. A missing crossing ends the lo run. Both cells carry
        estimated wire loads. The rotation rows hold at every corner. The documents give 2.03 pF and the tank at vbias
-       less the doubler's Vgs.
+       less the doubler's Vgs. The centring and output MIMs are two halves with their plates crossed.
      - Row tail_headroom on bench gate_bias; bench lo; rows prescaler_division, prescaler_division_highest and
-       buffer_load_change; rows rotation_unique and rotation_frequency at tt, slow and fast.
+       buffer_load_change; rows rotation_unique and rotation_frequency at tt, slow and fast; LVS of the drawn core.
