@@ -51,10 +51,10 @@ CROSSING_RUNS := slow_hot/lo slow_hot/startup slow_hot/prescaler_low_drive \
 	sf_cold/prescaler sf_hot/prescaler fs_cold/prescaler fs_hot/prescaler \
 	sf_cold/prescaler_low_drive sf_hot/prescaler_low_drive fs_cold/prescaler_low_drive fs_hot/prescaler_low_drive
 
-# The low drive is the smallest core amplitude that lo measured at the crossings, 421 mV differential peak
-# (lo at slow_hot, make crossings on commit 0662d45), below the prescaler bench's own 563 mV.
+# The low drive is the smallest core amplitude that lo measured at the crossings, 368 mV differential peak on the
+# extracted core (lo at slow_hot, make crossings on commit 2e89001), below the prescaler bench's own drive.
 ARGS_prescaler := --at fin=1.6e9
-ARGS_prescaler_low_drive := --at fin=1.6e9 --at ain=0.421
+ARGS_prescaler_low_drive := --at fin=1.6e9 --at ain=0.368
 
 crossings:
 	rm -rf build/crossings
