@@ -19,9 +19,9 @@ signoff/pending.
      - With ideal parallel coupling both rotations grow, 6 to 13% apart, so a trim made in one rotation misses the
        band after a restart in the other.
      - serious
-     - Each coupling gate is driven through a MIM and a 6.5 kohm res_high_po, which lags the other tank by tens of
-       degrees, so one rotation (Q lagging I) is the only stable mode. A 2 kohm resistor still let both modes live
-       (doc/design_notes.rst).
+     - Each coupling gate is driven through a MIM, a 2 kohm res_high_po and a 4.5 x 4.5 um MIM to vss on the gate,
+       which lag the other tank by about 44 degrees, so one rotation (Q lagging I) is the only stable mode. A 2 kohm
+       resistor without the gate MIM let both modes live (doc/design_notes.rst).
      - Rows rotation_unique and rotation_frequency on bench rotation at tt, slow and fast (both starts settle with Q
        lagging, 0.45, 0.40 and 0.33 MHz apart). lo and startup print the rotation in every run.
    * - DR-2

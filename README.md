@@ -36,45 +36,74 @@ by 8 for a counter, so that a tester can choose the band code.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, on the kit's corners (tt: 1.8 V, 27 C; slow: ss,
-1.62 V, -40 C, res and cap high; fast: ff, 1.98 V, 85 C, res and cap low). The core is not drawn yet, so no figure
-comes from an extracted layout. Runs are `signoff sim signoff/honquad.toml BENCH` at the corners shown, on
-2026-12-22, with the cells of the commit that adds this table.
+The figures come from one clean-clone CI run (`HOME=$(mktemp -d) bash .ci/run`, which runs `make check`) on commit
+9d22598, 2026-12-23, at the kit's corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, res and cap high; fast: ff,
+1.98 V, 85 C, res and cap low). Every row simulates the extracted drawn core (capacitance only) with the gate bias,
+the clock buffers and the divider as schematics with estimated wire loads. signoff labels such rows "met on the
+schematic", because those blocks have no layout. The schematic column gives the worst of tt, slow and fast for the
+same core netlist before it was drawn (`signoff sim` runs on the schematic of commit d0d946f), where it was run.
 
-| Figure | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Output frequency at 0.9 V, chosen code | 2.400 to 2.4835 GHz at tt | 2.4442 (code 9) | 2.4438 (code 6) | 2.4361 (code 13) | lo |
-| Band coverage margin of the trimmed code | at least 0 MHz | 37.3 (code 10) | 36.9 (code 6) | 37.3 (code 14) | trim |
-| Coverage of the code trimmed at 27 C, 1.8 V and held | at least 0 MHz | 35.7 | 34.5 | 36.8 | trim |
-| Output over I core frequency | 1.999 to 2.001 | 2.0000 | 2.0000 | 2.0000 | lo |
-| Output amplitude, differential peak | at least 150 mV | 806 mV | 954 mV | 567 mV | lo |
-| Fundamental rejection, worst of 10 samples | at least 20 dB | | | 44.9 dB (worst of 30) | lo, mismatch |
-| Quadrature error, worst of 10 samples | at most 5 deg | | 1.46 deg (worst of 30, at slow) | | lo, mismatch |
-| Start-up to 90% amplitude | at most 150 ns at slow | 46.5 ns | 89.5 ns | 40.9 ns | startup |
-| Prescaler ratio at 1.0, 1.35 and 1.45 GHz | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | prescaler |
-| Supply power, normal mode | at most 6.5 mW at tt | 5.87 mW | | | lo |
-| Phase noise at 1 MHz, estimate from .noise (stretch) | at most -105 dBc/Hz | -103.2 | -104.0 | -102.9 | noise |
-| FOM, estimate (stretch) | at most -166 dBc/Hz | -163.3 | -164.3 | -162.8 | noise |
-| Rotation from either start | one rotation, within 1 MHz | Q lags, 0.45 MHz | | | rotation |
-| Test mode: core over div8, and pull | 8 +/- 0.01, at most 0.1% | 8.0005, 0.024% | 8.0007, 0.011% | 8.0003, 0.038% | testmode, codes 0, 8, 15 |
-| Stack current rise when oscillating | at most 10% | 2.3% | 3.5% | 1.8% | lo |
+| Figure | Limit | Schematic | Extracted, tt | Extracted, slow | Extracted, fast | Bench |
+|---|---|---|---|---|---|---|
+| Output frequency at 0.9 V, chosen code | 2.400 to 2.4835 GHz at tt | 2.4400 (code 9, tt) | 2.4462 (code 9) | 2.4310 (code 7) | 2.4501 (code 12) | lo |
+| Band coverage margin of the trimmed code | at least 0 MHz | not run | 44.8 (code 10) | 39.7 (code 7) | 44.4 (code 14) | trim |
+| Coverage of the code trimmed at 27 C, 1.8 V and held | at least 0 MHz | not run | 40.0 | 32.5 | 42.6 | trim |
+| Output over I core frequency | 1.999 to 2.001 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | lo |
+| Output amplitude, differential peak | at least 150 mV | 526 mV | 668 mV | 675 mV | 585 mV | lo |
+| Drawn core alone: output amplitude | at least 150 mV | 758 mV (tt) | 677 mV | 696 mV | 692 mV | core |
+| Fundamental rejection, worst of 10 samples | at least 20 dB | not run | 44.6 dB | 43.1 dB | 44.6 dB | lo, mismatch |
+| Quadrature error, worst of 10 samples | at most 5 deg | not run | 3.27 deg | 3.60 deg | 2.85 deg | lo, mismatch |
+| Start-up to 90% amplitude | at most 150 ns at slow | | | 87.1 ns | | startup |
+| Prescaler ratio at 1.0, 1.35 and 1.6 GHz | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | 8.000 | prescaler |
+| Supply power, normal mode | at most 6.5 mW at tt | 5.86 mW | 5.85 mW | | | lo |
+| Phase noise at 1 MHz, estimate from .noise (stretch) | at most -105 dBc/Hz | -105.3 | -105.7 | -107.0 | -105.6 | noise |
+| FOM, estimate (stretch) | at most -166 dBc/Hz | -165.2 | -165.8 | -167.4 | -165.4 | noise |
+| Rotation from either start | one rotation, within 1 MHz | Q lags, 0.45 MHz | Q lags, 0.58 MHz | Q lags, 0.54 MHz | Q lags, 0.42 MHz | rotation |
+| Test mode: core over div8, worst of codes 0, 8 and 15 | 8 +/- 0.01 | not run | 8.0005 | 8.0006 | 8.0004 | testmode |
+| Test mode: pull of the core frequency | at most 0.1% | not run | 0.030% | 0.018% | 0.041% | testmode |
+| Stack current rise when oscillating | at most 10% | 3.3% | 1.8% | 3.0% | 1.4% | lo |
+| Tail headroom of the quiescent stack | at least 0.15 V | not run | 0.226 V | 0.164 V | 0.282 V | gate_bias |
 
-An empty cell means the row is judged only at the corner shown, or that the value there is not the worst. The phase
-noise misses its stretch limit by about 2 dB. What is not met or not built yet is listed, with its reason, in
-signoff/pending.
+The drawn core's row comes from signoff/honquad_core.toml in the same run, which ends SIGNOFF OPEN on one tool row
+(Magic's licon.16 on the varactor gates, listed in signoff/pending). An empty cell means the row is judged only at
+the corner shown. The FOM misses its stretch limit at tt and fast by up to 0.6 dB. The corner crossings are recorded
+in doc/crossings.rst. What is not met or not built yet is listed, with its reason, in signoff/pending.
+
+## The drawn core
+
+The core (cell honquad_core: both QVCO cores, both doublers, both band banks, the centring, output and tuning-line
+MIMs) is drawn by layout/honquad_core.py with klayout.db, and `make layout` writes it to build/layout. The two halves
+are mirror images about the vertical axis, with the I half on the left. Each half stacks its band bank, its QVCO core
+and its doubler. The switch and coupling pairs share one row in a common-centroid order with dummies at both ends, the
+varactor fingers of the two tank sides alternate in one n-well, each band-bank bit is built of equal 6.5 um MIM units
+with its switch beside it, and each doubler pair sits in deep n-well with its p-well on ct. The centring and output MIMs
+are split into two halves with their plates crossed. The coils attach at the left edge (ti_p, ti_n, ct_i), the right
+edge (tq_p, tq_n, ct_q) and the top edge (outp, outn), and the bias, code, tuning and supply pins leave at the bottom
+edge. The core is 221 x 182 um.
+
+![Drawn core](doc/core_layout.png)
+
+The picture is made by `make picture` (layout/picture.py). The kit's KLayout device generators need gdsfactory, which
+is not installed here, so the script draws every device from the kit's layers. signoff/honquad_core.toml (kind analog)
+checks the drawing with the kit's KLayout deck and Magic's full rules, matches it against cells/honquad_core.sp, and
+simulates the extracted core with its coils, the gate-bias schematic and 200 fF per side. Every row of
+signoff/honquad.toml simulates the same extracted netlist.
 
 ## Using it
 
-The project needs `signoff`, the sign-off command installed on this machine, with ngspice and the SKY130 PDK under
-$PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Magic, netgen, KLayout and
+the SKY130 PDK under $PDK_ROOT, and Python with numpy, pytest and the klayout module. Only a run whose last line is
+SIGNOFF PASS is signed off.
 
 Run the LO at the typical corner (the band search, then one measured run):
 
     make lo
 
-Run the tests, the whole sign-off and the list of open items (the command that CI runs):
+Run the tests, draw the core, run the whole sign-off of the drawn core and of the whole circuit, and print the list of
+open items (the command that CI runs):
 
     make check
 
-`make tuning` sweeps the tuning curves into doc/tuning.rst. The design review table is in doc/design_review.rst,
+`make tuning` sweeps the tuning curves into doc/tuning.rst, and `make crossings` runs the shortest bench of each block
+at the crossings of the corners into doc/crossings.rst. The design review table is in doc/design_review.rst,
 the design failures met so far in doc/design_notes.rst, and the budget changes in doc/budgets.rst.
