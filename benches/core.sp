@@ -48,7 +48,6 @@ cload_p outp 0 200f
 cload_n outn 0 200f
 
 * start kick, Q lagging I
-* The clock-buffer loads of the whole circuit are absent here, so the core runs a few MHz above the lo bench.
 ikick_i ti_p ti_n pulse(0 1m 0.2n 20p 20p 60p 1)
 ikick_q tq_p tq_n pulse(0 1m 0.405n 20p 20p 60p 1)
 .nodeset v(vvar)=1.2
