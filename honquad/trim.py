@@ -14,6 +14,8 @@ GATE_CYCLES = 1024
 REFERENCE_MHZ = 10.0
 # The prescaler divides correctly at 1.6 GHz at every corner (row prescaler_division_highest)
 MAX_CORE_MHZ = 1600.0
+# The core never runs below about 1.0 GHz (code 15 at 0.2 V, slow), so a lower count was halved or cut short
+MIN_CORE_MHZ = 900.0
 COLUMNS = ("code", "vtune", "count", "alive")
 
 EXIT_COVERED = 0
@@ -100,6 +102,11 @@ def read_counts(path, gate_cycles=GATE_CYCLES, reference_mhz=REFERENCE_MHZ, max_
                 f"{path}, line {line}: code {code} at {vtune} V counts a {core_mhz:.1f} MHz core,"
                 f" above the {max_core_mhz:.1f} MHz that the divider was shown to handle"
             )
+        if core_mhz < MIN_CORE_MHZ:
+            raise TrimError(
+                f"{path}, line {line}: code {code} at {vtune} V counts a {core_mhz:.1f} MHz core,"
+                f" below the {MIN_CORE_MHZ:.1f} MHz that the core can run at"
+            )
 
         key = (code, round(vtune, 6))
         if key in frequencies:
@@ -112,6 +119,13 @@ def read_counts(path, gate_cycles=GATE_CYCLES, reference_mhz=REFERENCE_MHZ, max_
         ends = [frequencies.get((code, vtune)) for vtune in (VTUNE_LOW, VTUNE_HIGH)]
         if None in ends:
             raise TrimError(f"{path}: code {code} lacks a count at {VTUNE_LOW} V or {VTUNE_HIGH} V")
+
+        # Refuse a falling curve, since the frequency rises with vtune at every code and corner
+        if ends[1] <= ends[0]:
+            raise TrimError(
+                f"{path}: code {code} reads {ends[0]:.3f} MHz at {VTUNE_LOW} V and {ends[1]:.3f} MHz at {VTUNE_HIGH} V,"
+                " so its tuning ends are swapped"
+            )
         ranges[code] = tuple(ends)
     return ranges
 

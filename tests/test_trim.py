@@ -74,9 +74,9 @@ def test_select_code_from_frequencies(order):
 
 # Counts from a file
 
-@pytest.mark.parametrize("reverse, swap_ends", [(False, False), (True, False), (False, True), (True, True)])
-def test_covered_band(tmp_path, reverse, swap_ends):
-    path = write_counts(tmp_path / "counts.csv", COVERED, reverse, swap_ends)
+@pytest.mark.parametrize("reverse", [False, True], ids=["in order", "reversed"])
+def test_covered_band(tmp_path, reverse):
+    path = write_counts(tmp_path / "counts.csv", COVERED, reverse)
     ranges = trim.read_counts(path)
     for code, _, _, low, high, margin in COVERED:
         assert sorted(ranges[code]) == pytest.approx([low, high], abs=1e-9)
@@ -130,6 +130,25 @@ def test_void_count_is_refused(tmp_path, row, message):
     assert result.returncode == trim.EXIT_ERROR
     assert message in result.stderr
     assert "selected" not in result.stdout
+
+
+@pytest.mark.parametrize("scale, message", [(2, "above"), (0.5, "below")], ids=["doubled", "halved"])
+def test_scaled_counts_are_refused(tmp_path, scale, message):
+    cases = [(code, int(low * scale), int(high * scale)) for code, low, high, *_ in COVERED]
+    path = write_counts(tmp_path / "counts.csv", cases)
+    with pytest.raises(trim.TrimError, match=message):
+        trim.read_counts(path)
+    assert run_tool(path).returncode == trim.EXIT_ERROR
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["in order", "reversed"])
+def test_swapped_tuning_ends_are_refused(tmp_path, reverse):
+    path = write_counts(tmp_path / "counts.csv", COVERED, reverse, swap_ends=True)
+    with pytest.raises(trim.TrimError, match="swapped"):
+        trim.read_counts(path)
+    result = run_tool(path)
+    assert result.returncode == trim.EXIT_ERROR
+    assert "swapped" in result.stderr
 
 
 def test_count_at_the_proven_rate_is_accepted(tmp_path):
