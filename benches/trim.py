@@ -30,9 +30,6 @@ MIN_CORE_AMPLITUDE = 0.01
 # A core whose cycle peaks differ more than this ratio in the window is squegging, and has no one frequency
 MIN_STEADINESS = 0.5
 
-# A 50 ns run takes about 10 s, so this only catches a hung simulator
-SIMULATION_TIMEOUT = 900
-
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -107,14 +104,12 @@ class Bench:
             code=code, vtune=f"{vtune:g}", vdd=f"{vdd:g}", temp=f"{temp:g}", stop=f"{STOP:g}",
             header=self.header_for(vdd, temp), netlist=self.netlist, root=ROOT,
         ))
+        # A hung simulator is left to the bench's own time-out in the configuration
         with open(log_file, "w") as log:
-            try:
-                result = subprocess.run(
-                    ["ngspice", "-b", "-r", raw_file.name, deck.name],
-                    cwd=self.workdir, stdout=log, stderr=subprocess.STDOUT, timeout=SIMULATION_TIMEOUT,
-                )
-            except subprocess.TimeoutExpired as error:
-                raise BenchError(f"{deck.name} timed out after {SIMULATION_TIMEOUT} s") from error
+            result = subprocess.run(
+                ["ngspice", "-b", "-r", raw_file.name, deck.name],
+                cwd=self.workdir, stdout=log, stderr=subprocess.STDOUT,
+            )
         if result.returncode != 0:
             raise BenchError(f"ngspice failed on {deck.name} with exit status {result.returncode}, see {log_file}")
         errors = [line for line in log_file.read_text().splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]

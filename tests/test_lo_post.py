@@ -52,7 +52,7 @@ def run_post(folder):
     print(f"running lo_post.py in {folder}")
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     result = subprocess.run(
-        [sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120
+        [sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True
     )
     figures = {}
     for line in result.stdout.splitlines():

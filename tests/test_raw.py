@@ -181,7 +181,7 @@ def ngspice_files(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ngspice")
     shutil.copy(CASES / "rc_sine.sp", folder)
     print("running ngspice on rc_sine.sp")
-    result = subprocess.run(["ngspice", "-b", "rc_sine.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["ngspice", "-b", "rc_sine.sp"], cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return folder
 

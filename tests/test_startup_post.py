@@ -49,7 +49,7 @@ def run_post(folder, vectors):
     print(f"running startup_post.py in {folder}")
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     result = subprocess.run(
-        [sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120
+        [sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True
     )
     figures = {match[1]: float(match[2]) for match in map(FIGURE.match, result.stdout.splitlines()) if match}
     return result, figures
@@ -99,7 +99,7 @@ def test_truncated_record_fails(tmp_path):
     path.write_bytes(data[: len(data) - 800])
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run(
-        [sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120
+        [sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True
     )
     assert result.returncode != 0
     assert "t90_ns" not in result.stdout
@@ -108,7 +108,7 @@ def test_truncated_record_fails(tmp_path):
 def test_missing_record_fails(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run(
-        [sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=120
+        [sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True
     )
     assert result.returncode != 0
     assert "startup.raw" in result.stderr

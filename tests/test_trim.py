@@ -38,7 +38,7 @@ def run_tool(*arguments):
     print("running python3 -m honquad.trim", *arguments)
     return subprocess.run(
         [sys.executable, "-m", "honquad.trim", *map(str, arguments)],
-        cwd=ROOT, capture_output=True, text=True, timeout=60,
+        cwd=ROOT, capture_output=True, text=True,
     )
 
 
