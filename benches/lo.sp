@@ -26,15 +26,14 @@ destroy all
 alterparam kick = 1
 
 * search the code nearest mid band at the tuning midpoint
-* a set bit adds capacitance, so a bit is kept while the core stays above the target
-* A failed meas keeps the value that its vector held, so each pair is zeroed in the new plot first and a missing
-* crossing ends the run rather than letting the search walk on a stale frequency.
+* Each set bit adds its share of the bank, so 1/f^2 runs straight in the code and two codes place the target
+* between them. A failed meas keeps the value that its vector held, so each pair is zeroed in the new plot first
+* and a missing crossing ends the run rather than letting the search go on with a stale frequency.
 let target = 1.220875e9
-let trial = 0
-let step = 8
-while step >= 1
-  let try = trial + step
-  alterparam code = $&try
+let inverse_low = 0
+let inverse_high = 0
+foreach try 4 12
+  alterparam code = $try
   reset
   tran 10p 50n 0 10p
   let tfirst = 0
@@ -42,52 +41,26 @@ while step >= 1
   meas tran tfirst when v(ti_p)=v(ti_n) rise=1 from=30n
   meas tran tlast when v(ti_p)=v(ti_n) rise=21 from=30n
   if tfirst <= 0 or tlast <= tfirst
-    echo "lo: error: no 20 core cycles after 30 ns at code $&try, so the search stops"
+    echo "lo: error: no 20 core cycles after 30 ns at code $try, so the search stops"
     quit 1
   end
   let fcore = 20/(tlast - tfirst)
-  echo "search: code $&try core $&fcore Hz"
-  if fcore > target
-    let trial = try
+  echo "search: code $try core $&fcore Hz"
+  if $try = 4
+    let inverse_low = 1/fcore^2
+  else
+    let inverse_high = 1/fcore^2
   end
-  let step = floor(step/2)
   destroy all
 end
 
-* compare the last code with its neighbour
-let low = trial + 1
-let flow = 0
-let fhigh = 0
-if low <= 15
-  alterparam code = $&low
-  reset
-  tran 10p 50n 0 10p
-  let tfirst = 0
-  let tlast = 0
-  meas tran tfirst when v(ti_p)=v(ti_n) rise=1 from=30n
-  meas tran tlast when v(ti_p)=v(ti_n) rise=21 from=30n
-  if tfirst <= 0 or tlast <= tfirst
-    echo "lo: error: no 20 core cycles after 30 ns at code $&low, so the search stops"
-    quit 1
-  end
-  let flow = 20/(tlast - tfirst)
-  destroy all
-  alterparam code = $&trial
-  reset
-  tran 10p 50n 0 10p
-  let tfirst = 0
-  let tlast = 0
-  meas tran tfirst when v(ti_p)=v(ti_n) rise=1 from=30n
-  meas tran tlast when v(ti_p)=v(ti_n) rise=21 from=30n
-  if tfirst <= 0 or tlast <= tfirst
-    echo "lo: error: no 20 core cycles after 30 ns at code $&trial, so the search stops"
-    quit 1
-  end
-  let fhigh = 20/(tlast - tfirst)
-  if abs(flow - target) < abs(fhigh - target)
-    let trial = low
-  end
-  destroy all
+* take the nearest code on the line, inside the bank
+let trial = floor(4 + 8*(1/target^2 - inverse_low)/(inverse_high - inverse_low) + 0.5)
+if trial < 0
+  let trial = 0
+end
+if trial > 15
+  let trial = 15
 end
 echo "search: chosen code $&trial"
 
