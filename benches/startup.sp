@@ -3,7 +3,7 @@
 
 * conditions
 * enhigh=1 holds en high from the start for the operating-point runs, enhigh=0 steps it at tedge
-.param code=8 vtune=0.9 kick=0 enhigh=1 noise=0 tsample=10p tedge=5n
+.param code=8 vtune=0.9 kick=0 enhigh=1 noise=0 tsample=40p tedge=5n
 
 * enable edge and static pins through 1 kohm
 ven ens 0 pulse({vdd*enhigh} {vdd} {tedge} 200p 200p 1 2)
@@ -14,13 +14,14 @@ rtest tests test_en 1k
 * device noise across each tank
 * Devices are silent in a transient, so each source stands for the noise of every device and resistor, referred
 * across its tank by .noise at the biased operating point. A gaussian value held for tsample has a one-sided
-* density of 2 noise^2 tsample, flat to well above the core frequency. The Q source repeats the I figure because
-* the cores are identical.
+* density of 2 noise^2 tsample times sinc^2(f tsample), which at 40 ps is still 99% of it at the core frequency. Each
+* new value is a breakpoint, and 10 ps samples made the run three times as long. The Q source repeats the I figure
+* because the cores are identical.
 inoise_i ti_p ti_n dc 0 ac 1 trrandom(2 {tsample} 0 {noise} 0)
 inoise_q tq_p tq_n dc 0 trrandom(2 {tsample} 0 {noise} 0)
 
 .control
-let tsample = 10e-12
+let tsample = 40e-12
 alterparam tsample = $&tsample
 
 * refer the noise across the I tank with en high
