@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+"""Count logic through the stock OpenROAD flow."""
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "flow" / "run.sh"
+DESIGN = Path("sky130hd") / "honquad_count" / "base"
+CORNERS = ("slow", "fast")
+
+
+class BenchError(Exception):
+    """A flow run or a report that failed."""
+
+
+def read(path):
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    return path.read_text()
+
+
+def corner_slacks(text):
+    """{(corner, 'max' or 'min'): worst slack over the path groups} from the flow's corner report."""
+    slacks = {}
+    key = None
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("Group") or set(line) == {"-"}:
+            continue
+        heading = re.fullmatch(r"corner (\w+) (max|min)", line)
+        if heading:
+            key = (heading.group(1), heading.group(2))
+            if key in slacks:
+                raise BenchError(f"corner {key[0]} {key[1]} is reported twice")
+            slacks[key] = []
+            continue
+        row = re.fullmatch(r"(\S+)\s+(-?\d+(?:\.\d+)?)", line)
+        if key is None or row is None:
+            raise BenchError(f"cannot read the corner report line '{line}'")
+        slacks[key].append(float(row.group(2)))
+
+    worst = {}
+    for corner in CORNERS:
+        for delay in ("max", "min"):
+            values = slacks.get((corner, delay))
+            if not values:
+                raise BenchError(f"the corner report has no {delay} paths at {corner}")
+            worst[(corner, delay)] = min(values)
+    return worst
+
+
+def route_violations(reports, logs):
+    """Detailed-route DRC violations from the router's report and metrics, and antenna nets from its metrics."""
+    drc_report = read(reports / "5_route_drc.rpt")
+    listed = len(re.findall(r"^\s*violation type:", drc_report, re.MULTILINE))
+    try:
+        metrics = json.loads(read(logs / "5_2_route.json"))
+        errors = int(metrics["detailedroute__route__drc_errors"])
+        antenna_nets = int(metrics["detailedroute__antenna__violating__nets"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"cannot read the router's metrics ({error})") from error
+    if listed != errors:
+        raise BenchError(f"the DRC report lists {listed} violations and the metrics {errors}")
+    print(f"detailed route: {errors} DRC violations, {antenna_nets} nets with antenna violations")
+    return errors + antenna_nets
+
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"]) / "flow" if "SIGNOFF_DIR" in os.environ else ROOT / "build" / "flow"
+    environment = dict(os.environ, NUM_CORES=os.environ.get("NUM_CORES", "2"))
+    if "FLOW_HOME" not in environment:
+        raise BenchError("FLOW_HOME is not set")
+
+    # Run the flow
+    log = work.parent / "flow.log"
+    print(f"running {SCRIPT.relative_to(ROOT)} {work}, log in {log}", flush=True)
+    with open(log, "w") as stream:
+        result = subprocess.run(["sh", str(SCRIPT), str(work)], stdout=stream, stderr=subprocess.STDOUT,
+                                env=environment)
+    if result.returncode != 0:
+        sys.stdout.write("".join(read(log).splitlines(keepends=True)[-40:]))
+        raise BenchError(f"the flow exited with {result.returncode}")
+
+    # Read its reports
+    reports, logs = work / "reports" / DESIGN, work / "logs" / DESIGN
+    slacks = corner_slacks(read(reports / "6_corner_slack.rpt"))
+    violations = route_violations(reports, logs)
+    for corner in CORNERS:
+        print(f"setup_slack_{corner}_ns = {slacks[(corner, 'max')]:.3f}")
+        print(f"hold_slack_{corner}_ns = {slacks[(corner, 'min')]:.3f}")
+    print(f"route_violations = {violations}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"flow bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,13 @@
+# Worst slack at each corner
+
+set report $::env(REPORTS_DIR)/6_corner_slack.rpt
+close [open $report w]
+
+foreach corner $::env(CORNERS) {
+  foreach delay {max min} {
+    set stream [open $report a]
+    puts $stream "corner $corner $delay"
+    close $stream
+    report_checks -path_delay $delay -scenes $corner -format slack_only >> $report
+  }
+}
