@@ -10,17 +10,16 @@ module honquad_model(vdd, vss, en, test_en, b0, b1, b2, b3, vtune, outp, outn, d
     electrical vdd, vss, en, test_en, b0, b1, b2, b3, vtune, outp, outn, div8;
     electrical x, y;
 
-    // Tank, a first fit to the schematic tuning curves of make tuning at tt (codes 0 and 15)
+    // Tank and output, fitted by the model bench on the extracted core at tt
+    // (signoff sim of the bench model at --corner tt --samples 0)
     parameter real l_tank = 11e-9 from (0:inf);
-    parameter real c_fixed = 1.14964e-12 from (0:inf);
-    parameter real c_lsb = 40.931e-15 from [0:inf);
-    parameter real c_var = 225.384e-15 from [0:inf);
-    parameter real v_var = 0.997;
-    parameter real w_var = 0.342 from (0:inf);
-
-    // Output, from the lo bench on the extracted core at tt (worst mismatch sample for the rejection)
-    parameter real amplitude = 0.668 from [0:inf);
-    parameter real fund_rejection_db = 44.6;
+    parameter real c_fixed = 1.12379e-12 from (0:inf);
+    parameter real c_lsb = 42.5695e-15 from [0:inf);
+    parameter real c_var = 230.633e-15 from [0:inf);
+    parameter real v_var = 0.997621;
+    parameter real w_var = 0.329755 from (0:inf);
+    parameter real amplitude = 0.514 from [0:inf);
+    parameter real fund_rejection_db = 57.59;
 
     // Oscillator and edges
     parameter real tau_amp = 2e-9 from (0:inf);
@@ -50,12 +49,13 @@ module honquad_model(vdd, vss, en, test_en, b0, b1, b2, b3, vtune, outp, outn, d
         omega = 2 * `M_PI * f_core / 8;
 
         // unit circle at f/8
-        // The seed term moves the operating point off zero so that the circle starts, and a low en turns the
-        // growth negative so that the circle decays to rest.
+        // A constant seed would only move the rest point, where a transient from the operating point stays. The
+        // seed therefore drives the circle at its own frequency while it is near rest, and fades before it can pull
+        // the running phase. A low en turns the growth negative, so the circle decays to rest.
         xv = V(x);
         yv = V(y);
         growth = (2 * enable - 1) - (xv * xv + yv * yv);
-        seed = 1e-3 * omega * enable;
+        seed = 1e-3 * omega * enable * exp(-(xv * xv + yv * yv) / 1e-4) * cos(omega * $abstime);
         I(x) <+ ddt(1e-12 * xv) - 1e-12 * (-omega * yv + growth * xv / tau_amp + seed);
         I(y) <+ ddt(1e-12 * yv) - 1e-12 * (omega * xv + growth * yv / tau_amp);
 

@@ -1,0 +1,112 @@
+"""Tank fit of the behavioural model."""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from honquad import model_fit
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+# A tank near the extracted core at fast, whose S step lies above mid tuning
+KNOWN = model_fit.TankFit(l_tank=11e-9, c_fixed=1.046e-12, c_lsb=35.1e-15, c_var=218e-15, v_var=1.03, w_var=0.27)
+
+
+def bench_data(tank=KNOWN, points=bench.FIT_POINTS):
+    codes, vtunes = np.array(points, dtype=float).T
+    return codes, vtunes, tank.output_hz(codes, vtunes)
+
+
+def test_capacitance_known_answer():
+    # 11 nH resonates with 1.5469 pF at 1.22 GHz, which doubles to 2.44 GHz at the output
+    assert model_fit.capacitance(2.44e9, 11e-9) == pytest.approx(1.5469e-12, rel=1e-4)
+    assert model_fit.capacitance(1.22e9, 11e-9) == pytest.approx(4 * 1.5469e-12, rel=1e-4)
+
+
+def test_fit_recovers_known_tank():
+    fit = model_fit.fit(*bench_data())
+    assert fit.c_fixed == pytest.approx(KNOWN.c_fixed, rel=1e-4)
+    assert fit.c_lsb == pytest.approx(KNOWN.c_lsb, rel=1e-3)
+    assert fit.c_var == pytest.approx(KNOWN.c_var, rel=1e-3)
+    assert fit.v_var == pytest.approx(KNOWN.v_var, abs=1e-3)
+    assert fit.w_var == pytest.approx(KNOWN.w_var, rel=1e-3)
+
+
+def test_fit_predicts_mid_code_outside_fit():
+    fit = model_fit.fit(*bench_data())
+    code, vtune = bench.CHECK_POINT
+    assert model_fit.error_pct(fit.output_hz(code, vtune), KNOWN.output_hz(code, vtune)) < 1e-3
+
+
+def test_check_point_is_outside_fit():
+    assert bench.CHECK_POINT not in bench.FIT_POINTS
+    assert bench.CHECK_POINT[0] not in {code for code, _vtune in bench.FIT_POINTS}
+
+
+def test_tuning_ends_alone_miss_mid_tuning():
+    # The mean of the two ends in 1/f^2 puts C(0.9 V) at the varactor's mid value, which is off when the step
+    # lies above mid tuning, so the shape must come from the sweep
+    code, vtune = bench.CHECK_POINT
+    ends = KNOWN.capacitance(code, [0.2, 1.6])
+    mean_hz = 2 / (2 * np.pi * np.sqrt(KNOWN.l_tank * ends.mean()))
+    assert model_fit.error_pct(mean_hz, KNOWN.output_hz(code, vtune)) > 1
+
+
+def test_fit_residuals_are_small_and_signed():
+    codes, vtunes, output_hz = bench_data()
+    fit = model_fit.fit(codes, vtunes, output_hz)
+    assert np.max(np.abs(model_fit.residuals_pct(fit, codes, vtunes, output_hz))) < 1e-4
+    high = model_fit.residuals_pct(fit, codes, vtunes, output_hz * 0.99)
+    assert np.all(high > 0.99) and np.all(high < 1.03)
+
+
+def test_fit_rejects_falling_tuning():
+    codes, vtunes, output_hz = bench_data()
+    falling = KNOWN.output_hz(codes, 1.8 - vtunes)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit(codes, vtunes, falling)
+
+
+def test_fit_rejects_bank_that_raises_frequency():
+    codes, vtunes, _output_hz = bench_data()
+    rising = KNOWN.output_hz(15 - codes, vtunes)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit(codes, vtunes, rising)
+
+
+@pytest.mark.parametrize("damage", ["nan", "negative", "short", "length", "one_code", "few_tunings"])
+def test_fit_rejects_bad_data(damage):
+    codes, vtunes, output_hz = bench_data()
+    if damage == "nan":
+        output_hz[3] = np.nan
+    elif damage == "negative":
+        output_hz[0] = -output_hz[0]
+    elif damage == "short":
+        codes, vtunes, output_hz = codes[:4], vtunes[:4], output_hz[:4]
+    elif damage == "length":
+        output_hz = output_hz[:-1]
+    elif damage == "one_code":
+        codes = np.zeros_like(codes)
+    elif damage == "few_tunings":
+        codes = np.array([0, 0, 0, 15, 15, 15], dtype=float)
+        vtunes = np.array([0.2, 0.9, 1.6, 0.2, 0.9, 1.6])
+        output_hz = KNOWN.output_hz(codes, vtunes)
+    with pytest.raises(model_fit.FitError):
+        model_fit.fit(codes, vtunes, output_hz)
+
+
+def test_error_is_a_magnitude_in_both_orders():
+    assert model_fit.error_pct(2.4744e9, 2.4500e9) == pytest.approx(0.99592, rel=1e-4)
+    assert model_fit.error_pct(2.4500e9, 2.4744e9) == pytest.approx(0.98610, rel=1e-4)
+    assert model_fit.error_pct(4.9e9, 2.45e9) == pytest.approx(100)
+
+
+@pytest.mark.parametrize("pair", [(np.nan, 2.4e9), (2.4e9, 0.0), (-2.4e9, 2.4e9)])
+def test_error_rejects_bad_frequencies(pair):
+    with pytest.raises(ValueError):
+        model_fit.error_pct(*pair)
