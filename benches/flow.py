@@ -55,7 +55,7 @@ def corner_slacks(text):
 
 
 def route_violations(reports, logs):
-    """Detailed-route DRC violations from the router's report and metrics, and antenna nets from its metrics."""
+    """Violations of the detailed router, its antenna check and the KLayout DRC deck."""
     drc_report = read(reports / "5_route_drc.rpt")
     listed = len(re.findall(r"^\s*violation type:", drc_report, re.MULTILINE))
     try:
@@ -67,7 +67,14 @@ def route_violations(reports, logs):
     if listed != errors:
         raise BenchError(f"the DRC report lists {listed} violations and the metrics {errors}")
     print(f"detailed route: {errors} DRC violations, {antenna_nets} nets with antenna violations")
-    return errors + antenna_nets
+
+    # The kit's KLayout deck on the final GDS
+    database = read(reports / "6_drc.lyrdb")
+    if "<report-database>" not in database or "</report-database>" not in database:
+        raise BenchError("the KLayout DRC database is not complete")
+    klayout = len(re.findall(r"<item>", database))
+    print(f"KLayout DRC on the final GDS: {klayout} violations")
+    return errors + antenna_nets + klayout
 
 
 def main():

@@ -8,6 +8,6 @@ foreach corner $::env(CORNERS) {
     set stream [open $report a]
     puts $stream "corner $corner $delay"
     close $stream
-    report_checks -path_delay $delay -scenes $corner -format slack_only >> $report
+    report_checks -path_delay $delay -scenes $corner -format slack_only -digits 3 >> $report
   }
 }
