@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +34,9 @@ MIN_CORE_AMPLITUDE = 0.01
 
 # A core whose cycle peaks differ more than this ratio in the window is squegging, and has no one frequency
 MIN_STEADINESS = 0.5
+
+# Transistor runs side by side, each on one thread
+PARALLEL_RUNS = 2
 
 # The model's output and its div8 must agree to this fraction, or the model's circle is not running at f/8
 DIVIDER_TOLERANCE = 1e-4
@@ -135,7 +139,14 @@ def main():
         print(f"model bench at corner {corner}, {vdd:g} V, {environment('SIGNOFF_TEMP')} C", flush=True)
 
         # Run the transistors at the fit points and the check point
-        measured = {point: transistors(workdir, header, netlist, *point) for point in FIT_POINTS + (CHECK_POINT,)}
+        points = FIT_POINTS + (CHECK_POINT,)
+        with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
+            futures = [pool.submit(transistors, workdir, header, netlist, *point) for point in points]
+            try:
+                measured = {point: future.result() for point, future in zip(points, futures)}
+            finally:
+                for future in futures:
+                    future.cancel()
 
         # Fit the tank, the amplitude and the leakage
         codes, vtunes = np.array(FIT_POINTS, dtype=float).T

@@ -110,3 +110,16 @@ def test_error_is_a_magnitude_in_both_orders():
 def test_error_rejects_bad_frequencies(pair):
     with pytest.raises(ValueError):
         model_fit.error_pct(*pair)
+
+
+def test_bench_fails_without_its_environment(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main() == 1
+    assert "is not set" in capsys.readouterr().err
+
+
+def test_bench_fails_on_a_missing_record(tmp_path):
+    with pytest.raises(Exception) as failure:
+        bench.transistors(tmp_path, tmp_path / "no_header.spice", tmp_path / "no_netlist.spice", 8, 0.9)
+    assert isinstance(failure.value, (bench.BenchError, bench.raw.RawError))
