@@ -88,13 +88,8 @@ class Bench:
         self.headers[(vdd, temp)] = path
         return path
 
-    def output_mhz(self, code, vtune, vdd, temp):
-        """Output frequency (twice the I core frequency) in MHz at one code, tuning, supply and temperature."""
-        key = (code, vtune, vdd, temp)
-        if key in self.results:
-            return self.results[key]
-
-        # Write and run the deck
+    def start(self, code, vtune, vdd, temp):
+        """Write the deck of one trim point and start ngspice on it."""
         name = f"trim_{code}_{vtune:g}V_{vdd:g}V_{temp:g}C"
         deck = self.workdir / f"{name}.sp"
         raw_file = self.workdir / f"{name}.raw"
@@ -104,14 +99,21 @@ class Bench:
             code=code, vtune=f"{vtune:g}", vdd=f"{vdd:g}", temp=f"{temp:g}", stop=f"{STOP:g}",
             header=self.header_for(vdd, temp), netlist=self.netlist, root=ROOT,
         ))
+
         # A hung simulator is left to the bench's own time-out in the configuration
         with open(log_file, "w") as log:
-            result = subprocess.run(
+            process = subprocess.Popen(
                 ["ngspice", "-b", "-r", raw_file.name, deck.name],
                 cwd=self.workdir, stdout=log, stderr=subprocess.STDOUT,
             )
-        if result.returncode != 0:
-            raise BenchError(f"ngspice failed on {deck.name} with exit status {result.returncode}, see {log_file}")
+        return (code, vtune, vdd, temp), process, deck, raw_file, log_file
+
+    def finish(self, run):
+        """Wait for one trim point, check its log and keep its output frequency."""
+        key, process, deck, raw_file, log_file = run
+        code, vtune, vdd, temp = key
+        if process.wait() != 0:
+            raise BenchError(f"ngspice failed on {deck.name} with exit status {process.returncode}, see {log_file}")
         errors = [line for line in log_file.read_text().splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
         if errors:
             raise BenchError(f"{deck.name}: {errors[0].strip()}")
@@ -125,11 +127,20 @@ class Bench:
             flush=True,
         )
         self.results[key] = output
-        return output
 
     def band_ends(self, code, vdd, temp):
-        """Output frequencies in MHz at both tuning ends."""
-        return tuple(self.output_mhz(code, vtune, vdd, temp) for vtune in VTUNES)
+        """Output frequencies in MHz at both tuning ends, simulated side by side."""
+        keys = [(code, vtune, vdd, temp) for vtune in VTUNES]
+        runs = [self.start(*key) for key in keys if key not in self.results]
+        try:
+            for run in runs:
+                self.finish(run)
+        finally:
+            for _, process, *_ in runs:
+                if process.poll() is None:
+                    process.kill()
+                    process.wait()
+        return tuple(self.results[key] for key in keys)
 
 
 def core_frequency(path):
