@@ -154,14 +154,17 @@ module honquad_count #(
             end else timer <= timer - 1'b1;
           end
 
-          SETTLE:
-          if (timer == 0) begin
-            state <= SHIFT;
-            timer <= TIMER_BITS'(FRAME_BITS - 1);
-            frame <= {alive, alive ? {count_high, count_low} : COUNT_BITS'(0)};
-            sdo_valid <= 1'b1;
-            done <= 1'b1;
-          end else timer <= timer - 1'b1;
+          // A gate of a few cycles closes before its return comes back, so the return still counts here
+          SETTLE: begin
+            if (returned) alive_seen <= 1'b1;
+            if (timer == 0) begin
+              state <= SHIFT;
+              timer <= TIMER_BITS'(FRAME_BITS - 1);
+              frame <= {alive, alive ? {count_high, count_low} : COUNT_BITS'(0)};
+              sdo_valid <= 1'b1;
+              done <= 1'b1;
+            end else timer <= timer - 1'b1;
+          end
 
           SHIFT: begin
             frame <= frame << 1;

@@ -62,6 +62,16 @@ module honquad_count_tb;
       .sdo(product_sdo), .sdo_valid(product_sdo_valid), .done(product_done)
   );
 
+  // Gate of the test-mode bench on the whole circuit, shorter than the flag's round trip
+  localparam int SHORT_GATE_CYCLES = 2;
+  logic short_sdo, short_sdo_valid, short_done;
+
+  honquad_count #(.GATE_CYCLES(SHORT_GATE_CYCLES)) short_gate (
+      .clk_ref, .rst_n, .start, .div8,
+      .sdo(short_sdo), .sdo_valid(short_sdo_valid), .done(short_done)
+  );
+
+  frame_receiver short_receiver (.clk_ref, .sdo(short_sdo), .sdo_valid(short_sdo_valid));
   frame_receiver receiver (.clk_ref, .sdo, .sdo_valid);
   frame_receiver product_receiver (.clk_ref, .sdo(product_sdo), .sdo_valid(product_sdo_valid));
 
@@ -167,6 +177,23 @@ module honquad_count_tb;
   endtask
 
 
+  // Last frame of the two-cycle gate, after a measurement that gave it time to finish
+  task automatic check_short(input string name, input real mhz, input bit expect_alive);
+    real ideal;
+    logic [23:0] count;
+
+    count = short_receiver.last_frame[23:0];
+    check(short_receiver.last_length == 25, {name, "_short_gate"},
+          $sformatf("sdo_valid high for %0d cycles, not 25", short_receiver.last_length));
+    check(short_receiver.last_frame[24] == expect_alive, {name, "_short_gate"},
+          $sformatf("alive flag %0b, not %0b", short_receiver.last_frame[24], expect_alive));
+    if (expect_alive) begin
+      ideal = mhz * SHORT_GATE_CYCLES * REF_PERIOD / 1000.0;
+      check(count >= ideal - 1.0 && count <= ideal + 1.0, {name, "_short_gate"},
+            $sformatf("count %0d against ideal %.3f", count, ideal));
+    end else check(count == 0, {name, "_short_gate"}, $sformatf("count %0d from a dead div8, not 0", count));
+  endtask
+
   // Frequencies in MHz, up to the highest div8 (1.563 GHz core at fast, code 0, 1.6 V)
   real frequencies[7] = '{25.0, 100.0, 133.3, 152.6, 160.0, 181.2, 195.4};
   real phases[3] = '{0.37, 1.91, 3.05};
@@ -191,18 +218,21 @@ module honquad_count_tb;
     // Dead div8 from reset
     $display("div8 dead since reset");
     measure("dead_since_reset", 0.0, 1'b0);
+    check_short("dead_since_reset", 0.0, 1'b0);
 
     // Frequencies and phases
     foreach (frequencies[i])
       foreach (phases[j]) begin
         run_div8(frequencies[i], phases[j]);
         measure($sformatf("count_%0.1f_mhz_phase_%0.2f", frequencies[i], phases[j]), frequencies[i], 1'b1);
+        check_short($sformatf("count_%0.1f_mhz_phase_%0.2f", frequencies[i], phases[j]), frequencies[i], 1'b1);
       end
 
     // Dead div8 after a live count, held low and then high
     $display("div8 stopped after a count");
     stop_div8(1'b0);
     measure("dead_low", 0.0, 1'b0);
+    check_short("dead_low", 0.0, 1'b0);
     stop_div8(1'b1);
     measure("dead_high", 0.0, 1'b0);
 
