@@ -23,19 +23,104 @@ Compile the model with OpenVAF and load it in ngspice::
 
 You can also put ``osdi build/model/honquad.osdi`` into the .spiceinit of the run folder. Without parameters on the
 .model line the model takes its tt fit. For another corner, put the name=value pairs of model.param from the model
-bench's run folder at that corner (signoff sim ... model --corner slow) on the .model line. The same folder holds fit.json with the fit points,
-the model's and the transistors' frequencies, and the check at mid code.
+bench's run folder at that corner (signoff sim ... model --corner slow) on the .model line. The same folder holds
+fit.json with the fit points, the model's and the transistors' frequencies, and the check at mid code.
 
 Ports
 -----
 
-========  ========  =================  ===================  ===================  ====================  ==============
-Corner  Fit residual, rms  Fit residual, worst  Model at code 8      Transistors at code 8  freq_error_pct
-======  =================  ===================  ===================  ====================  ==============
-tt      0.115%             0.167%               2480.1 MHz           2478.7 MHz            0.058%
-slow    0.092%             0.140%               2382.2 MHz           2386.6 MHz            0.183%
-fast    0.121%             0.204%               2583.5 MHz           2576.2 MHz            0.283%
-======  =================  ===================  ===================  ====================  ==============
+========  =========  ==============================================================================
+Port      Direction  Function
+========  =========  ==============================================================================
+vdd, vss  supply     Supply. The pins below are read against half of V(vdd, vss)
+en        in         High runs the oscillator. Low lets it decay to rest within about 20 ns
+test_en   in         High enables div8
+b0 to b3  in         Band code, b3 the MSB. A set bit adds c_lsb times its weight (1, 2, 4, 8)
+vtune     in         Tuning voltage against vss, 0.2 to 1.6 V
+outp      out        vdd plus half of the differential output
+outn      out        vdd less half of the differential output
+div8      out        Core frequency over 8, rail to rail, while en and test_en are high, low otherwise
+========  =========  ==============================================================================
+
+The inputs draw no current and the outputs are ideal voltages, so give them the bench's own source and load.
+
+Equations
+---------
+
+The bank bits and the enables pass through a smooth threshold at half the supply, of width v_edge, so the code is
+an integer away from the threshold. The differential tank capacitance and the core frequency are
+
+.. math::
+
+   C = c_{fixed} + \mathrm{code}\, c_{lsb} - \frac{c_{var}}{2} \tanh\frac{v_{tune} - v_{var}}{w_{var}},
+   \qquad f = \frac{1}{2 \pi \sqrt{l_{tank} C}}
+
+so c_var is the varactor's swing from the bottom to the top of its S, v_var its centre and w_var its width.
+
+The oscillator is a unit circle on the internal nodes x and y at the angular frequency omega = 2 pi f / 8:
+
+.. math::
+
+   \dot x = -\omega y + (g - x^2 - y^2)\, x / \tau_{amp} + s, \qquad
+   \dot y = \omega x + (g - x^2 - y^2)\, y / \tau_{amp}
+
+with g = 1 while en is high and g = -1 while it is low. The seed s drives the circle at its own frequency only while
+it is near rest, so the circle starts from its operating point and again after every rise of en. With z = x + j y,
+the differential output and the prescaled output are
+
+.. math::
+
+   v_{out} = A \left( \mathrm{Re}\, z^{16} + 10^{-R/20}\, \mathrm{Re}\, z^{8} \right), \qquad
+   v_{div8} = V_{dd} \cdot \frac{1}{2} \left( 1 + \tanh\frac{x}{x_e} \right)
+
+where A is amplitude, R is fund_rejection_db and x_e is set from t_rise so that div8 rises from 10% to 90% in
+t_rise. z to the 16th runs at 2f and z to the 8th at f.
+
+Parameters
+----------
+
+The defaults are the tt fit of the model bench on the extracted core (``signoff sim`` of the bench model at
+``--corner tt --samples 0``). The slow and fast fits come from the same bench at those corners.
+
+=================  ====  ===========  ===========  ===========  ===============================================
+Parameter          Unit  tt, default  slow         fast         Meaning
+=================  ====  ===========  ===========  ===========  ===============================================
+l_tank             H     11n          11n          11n          Differential coil, held at its drawn value
+c_fixed            F     1.12379p     1.21686p     1.03762p     Tank capacitance at code 0 and vtune = v_var
+c_lsb              F     42.5695f     49.0834f     36.4457f     Capacitance of the bank's LSB
+c_var              F     230.633f     225.074f     228.002f     Varactor swing over its S
+v_var              V     0.997621     0.939809     1.05387      Centre of the S
+w_var              V     0.329755     0.328182     0.320526     Width of the S
+amplitude          V     0.514        0.482        0.565        Differential peak at 2f, median of the fit runs
+fund_rejection_db  dB    57.59        60.45        56.04        Fundamental below 2f, least of the fit runs
+tau_amp            s     2n                                     Growth and decay time of the circle
+t_rise             s     100p                                   Rise time of div8
+v_edge             V     10m                                    Width of the input threshold
+=================  ====  ===========  ===========  ===========  ===============================================
+
+The fit
+-------
+
+The model bench (benches/model.py) runs the whole circuit of the lo bench on the extracted core at ten points, two
+at a time, each a 50 ns run measured from 30 to 50 ns. Seven tuning voltages at code 0 (0.2, 0.6, 0.8, 0.9, 1.0, 1.2
+and 1.6 V) set the varactor's S, and code 15 at 0.2 and 1.6 V sets the bank. The fit searches v_var and w_var on a
+narrowing grid and solves c_fixed, c_lsb and c_var by least squares in relative capacitance at each grid point.
+l_tank is held, because only the product l_tank C is seen. The amplitude and the rejection are taken from the same
+nine runs.
+
+The bench then runs the model itself in ngspice at the nine fit points and at code 8, 0.9 V, and compares the model's
+output frequency with the transistors' at that point, which lies outside the fit. It prints the fit residuals of both
+the equation and the model in ngspice, and freq_error_pct. A fit from the two tuning ends alone would put the tank
+at the mean of their capacitances at 0.9 V, which misses the S as its step moves with the corner, so the shape is
+always fitted from the sweep.
+
+======  =================  ===================  ===============  =====================  ==============
+Corner  Fit residual, rms  Fit residual, worst  Model at code 8  Transistors at code 8  freq_error_pct
+======  =================  ===================  ===============  =====================  ==============
+tt      0.115%             0.167%               2480.1 MHz       2478.7 MHz             0.058%
+slow    0.092%             0.140%               2382.2 MHz       2386.6 MHz             0.183%
+fast    0.121%             0.204%               2583.5 MHz       2576.2 MHz             0.283%
+======  =================  ===================  ===============  =====================  ==============
 
 The code 8 columns are at 0.9 V. Each row comes from ``signoff sim`` of the bench model at its corner with
 ``--samples 0``, on the extracted core of commit eae8b50, whose circuit and layout are those of 6afc904.
