@@ -55,7 +55,7 @@ rdamp_q tq_p tq_n 30
 * run long enough for vvar, which charges the four varactor-gate networks from 30 uA
 .tran 0.1n 2u
 .save v(vdd) v(en) v(vtail) v(vgsw) v(vbias) v(vvar) v(xcore.xcore_i.tail) v(xcore.xcore_q.tail)
-+ v(ti_p) v(ti_n) v(tq_p) v(tq_n) i(vblock) i(vstack) i(vstack_i) i(vstack_q)
++ v(ti_p) v(ti_n) v(tq_p) v(tq_n) v(ct_i) i(vblock) i(vstack) i(vstack_i) i(vstack_q)
 
 .control
 run
@@ -69,6 +69,7 @@ meas tran tail_final avg v(vtail) from=1.9u to=2u
 meas tran bias_final avg v(vbias) from=1.9u to=2u
 meas tran gsw_final avg v(vgsw) from=1.9u to=2u
 meas tran var_final avg v(vvar) from=1.9u to=2u
+meas tran ct_final avg v(ct_i) from=1.9u to=2u
 meas tran stack_i avg i(vstack_i) from=1.9u to=2u
 meas tran stack_q avg i(vstack_q) from=1.9u to=2u
 meas tran stack_both avg i(vstack) from=1.9u to=2u
@@ -98,16 +99,21 @@ let settle_ns = ((tail_settled + bias_settled + abs(tail_settled - bias_settled)
 let var_error = abs(v(vvar)/var_final - 1)
 meas tran var_settled when var_error=0.02 cross=last
 let vvar_settle_ns = (var_settled - en_rise)*1e9
+let vbias_error = abs(v(vbias)/bias_final - 1)
+meas tran vbias_settled when vbias_error=0.02 cross=last
+let vbias_settle_ns = (vbias_settled - en_rise)*1e9
 
 echo "vtail = $&tail_final"
 echo "vbias = $&bias_final"
 echo "vgsw = $&gsw_final"
 echo "vvar = $&var_final"
+echo "ct = $&ct_final"
 echo "stack_i_ma = $&stack_i_ma"
 echo "stack_q_ma = $&stack_q_ma"
 echo "tail_vds = $&tail_vds"
 echo "settle_ns = $&settle_ns"
 echo "vvar_settle_ns = $&vvar_settle_ns"
+echo "vbias_settle_ns = $&vbias_settle_ns"
 echo "bias_uw = $&bias_uw"
 echo "off_ua = $&off_ua"
 .endc
