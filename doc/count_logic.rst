@@ -97,11 +97,13 @@ Alive flag
 ----------
 
 The gate is returned from the div8 domain to the clk_ref domain through a second two-flop synchroniser. The alive flag
-is high only when that return rose during the gate and had fallen again when the frame was loaded, so div8 toggled at
-both ends of the gate. A frame whose flag is low carries a count of zero. The trim tool refuses such a count.
+is high only when that return rose during the gate or the wait after it, and had fallen again when the frame was
+loaded, so div8 toggled at both ends of the gate. The wait counts because the return of a gate of a few cycles comes
+back only after the gate has closed (the two-cycle gate of the test-mode bench on the whole circuit). A frame whose
+flag is low carries a count of zero. The trim tool refuses such a count.
 
 div8 must make at least three edges in two clk_ref cycles for the return to fall in time, so a div8 below about
-15 MHz reads as dead. The testbench covers div8 from 25 to 195.4 MHz.
+15 MHz reads as dead. The testbench covers div8 from 25 to 195.4 MHz, with gates of 2, 64 and 1024 cycles.
 
 Clocks and constraints
 ----------------------
