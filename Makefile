@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNERS ?= tt,slow,fast
 JOBS ?= 4
 
-.PHONY: all check test signoff pending lo layout picture tuning crossings clean
+.PHONY: all check test signoff pending lo layout picture model flow trim-table datasheet tuning crossings clean
 
 all: check
 
@@ -35,6 +35,24 @@ layout:
 # draw the core's picture for the README
 picture: layout
 	$(PYTHON) layout/picture.py build/layout/honquad_core.gds doc/core_layout.png
+
+# compile the behavioural model for decks that load it; the model and cosim benches compile their own copy
+model: build/model/honquad.osdi
+
+build/model/honquad.osdi: model/honquad.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
+# run the count logic through the stock OpenROAD flow into build/flow, on two cores
+flow:
+	NUM_CORES=2 sh flow/run.sh build/flow
+
+# fit the model on the extracted core at each corner and record its trim table in doc/trim_table.rst
+trim-table: model
+	rm -rf build/trim_table
+	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 --out build/trim_table
+	$(PYTHON) benches/trim_table.py --command "signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0" \
+		--commit $$(git rev-parse --short HEAD) doc/trim_table.rst build/trim_table/spec/model/*/fit.json
 
 # sweep the tuning curves at codes 0, 8 and 15 and record them in doc/tuning.rst
 tuning:

@@ -175,5 +175,5 @@ def test_failed_simulation_is_refused(tmp_path):
     netlist.write_text("* no cells\n")
     runner = bench.Bench(tmp_path, header, netlist, (1.8, 27.0))
     with pytest.raises(bench.BenchError, match="trim_8_0.2V_1.8V_27C"):
-        runner.output_mhz(8, 0.2, 1.8, 27.0)
+        runner.band_ends(8, 1.8, 27.0)
     assert not runner.results
