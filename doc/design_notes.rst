@@ -122,3 +122,33 @@ fail the implant spacing (psdm.1), so one implant covers both. A via 4 needs a 1
 length. Port labels sit only in the top cell, because labels in the two qvco_core instances would merge the I and Q
 tank nets when the layout is flattened.
 
+
+Alive flag of a short gate
+--------------------------
+
+The test-mode bench on the whole circuit runs the count logic through d_cosim with a gate of two clk_ref cycles, and
+its first frame flagged a live div8 as dead with a count of zero (``signoff sim`` of bench testmode_count at tt). The
+alive flag was set only while the gate was open, but the gate's return from the div8 domain passes two synchronisers
+and comes back about two clk_ref cycles after the gate opens, which is when a two-cycle gate closes. The return is now
+also taken during the four-cycle wait after the gate, and the testbench runs a two-cycle gate beside the 64 and 1024
+cycle ones (42 failed checks before the fix, none after).
+
+d_cosim in one analysis
+-----------------------
+
+With d_cosim in the deck, a second transient after ``reset`` never returned, and a second one without ``reset`` left
+the logic dead, because Icarus keeps its own time. A deck that runs the logic therefore runs exactly one transient, so
+the count bench on the whole circuit is its own deck (benches/testmode_count.sp) beside the two-mode testmode deck.
+An ``.if`` around the d_cosim lines was tried first and made ngspice fail on the kit's own parameters.
+
+Simulation time
+---------------
+
+On the extracted core a transient costs about one minute of CPU per 50 ns at a 10 ps step, and the trapezoidal step
+matters: a 20 ps step ran the core 0.15% slow, and step control alone (about 40 ps) 1.3% slow. Three changes cut the
+sign-off's CPU without moving a figure. The lo search places its code from two runs, at codes 4 and 12, on the line
+that 1/f^2 makes in the code, instead of a four-step binary search and a neighbour check (six runs). On the search runs
+of the first extracted circuit the line predicted codes 9 and 10 within 0.4 MHz of the core. The start-up noise
+source holds each sample for 40 ps instead of 10 ps, which keeps 99% of its density at the core frequency and cut the
+run from 18 to 7 minutes, since every new sample is a breakpoint (start-up at slow 87.14 ns against 87.11 ns before).
+The trim bench simulates both tuning ends of each point side by side, which halves its length but not its CPU.
