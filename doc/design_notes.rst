@@ -146,7 +146,7 @@ Simulation time
 
 On the extracted core a transient costs about one minute of CPU per 50 ns at a 10 ps step, and the trapezoidal step
 matters: a 20 ps step ran the core 0.15% slow, and step control alone (about 40 ps) 1.3% slow. Three changes cut the
-sign-off's CPU without moving a figure. The lo search places its code from two runs, at codes 4 and 12, on the line
+sign-off's CPU, and lo and trim at tt gave the same codes and figures after them as before. The lo search places its code from two runs, at codes 4 and 12, on the line
 that 1/f^2 makes in the code, instead of a four-step binary search and a neighbour check (six runs). On the search runs
 of the first extracted circuit the line predicted codes 9 and 10 within 0.4 MHz of the core. The start-up noise
 source holds each sample for 40 ps instead of 10 ps, which keeps 99% of its density at the core frequency and cut the
