@@ -54,6 +54,17 @@ trim-table: model
 	$(PYTHON) benches/trim_table.py --command "signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0" \
 		--commit $$(git rev-parse --short HEAD) doc/trim_table.rst build/trim_table/spec/model/*/fit.json
 
+# run the benches behind the datasheet's plots into build/datasheet and draw the plots into doc/; needs matplotlib
+DATASHEET := build/datasheet
+datasheet: picture
+	rm -rf $(DATASHEET)
+	signoff sim $(CONFIG) lo --corner tt --samples 0 --out $(DATASHEET)/lo
+	signoff sim $(CONFIG) startup --corner slow --samples 0 --out $(DATASHEET)/startup
+	signoff sim $(CONFIG) noise --corner $(CORNERS) --samples 0 --out $(DATASHEET)/noise -j 3
+	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 --out $(DATASHEET)/model -j 3
+	signoff sim $(CONFIG) supply_step --corner $(CORNERS) --samples 0 --out $(DATASHEET)/supply_step -j 3
+	$(PYTHON) benches/datasheet_plots.py $(DATASHEET) doc --commit $$(git rev-parse --short HEAD)
+
 # sweep the tuning curves at codes 0, 8 and 15 and record them in doc/tuning.rst
 tuning:
 	signoff sim $(CONFIG) tuning --corner $(CORNERS) --at code=0,8,15 \
