@@ -7,7 +7,7 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 
 * switch the mirror supply
 * One switch opens every branch, so nothing draws current while iref is clamped and the mirror gates sit at vss.
-xsupply vsw enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 10 mV drop at 110 uA, 40 mV in the start-up boost
+xsupply vsw enb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ about 10 mV drop at 230 uA, wide for the vvar boost
 
 * clamp iref and the outputs when off
 xclamp iref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ returns the bench's 20 uA from vss, not vdd
@@ -21,7 +21,8 @@ xoffvar vvar enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xpiref iref iref vsw vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 units, 20 uA
 xptail vtail iref vsw vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 10 units, 50 uA for one tail unit
 xpgsw vgsw iref vsw vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 10 units, 50 uA, 1/30 of a stack
-xpvar vvar iref vsw vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 6 units, 30 uA, because 10 uA left vvar settling for 800 ns after enable
+xpvar vvar iref vsw vdd sky130_fd_pr__pfet_01v8 w=144 l=1 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ 18 units, 90 uA, three times the first multiplier so its output resistance is a third
+xpbias vbias iref vsw vdd sky130_fd_pr__pfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 12 units, 60 uA, so the replica holds vbias through about 8 kohm
 
 * make vtail
 * The diode is 10% narrower than a tail unit because it runs at Vds = Vgs while the tails sit near 0.2 V.
@@ -33,18 +34,26 @@ xrepswitch vgsw vgsw reptail vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 a
 * The tail replica is a triode device driven from vgsw, so its Vds is defined and tracks the switch's Vgs.
 xreptail reptail vgsw vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ about 0.2 V at 50 uA
 
-* make vbias
-* A divider of the switched supply puts the doubler gates about 0.15 V under the rail at every supply, so the centre taps take all the room that the doublers leave.
-xbiasupper vsw vbias vss sky130_fd_pr__res_high_po w=0.35 l=9.15 $ 8.5 kohm, low enough to settle the doubler gates in about 20 ns
-xbiaslower vbias vss vss sky130_fd_pr__res_high_po w=0.35 l=98.5 $ 91.5 kohm, ratio 0.915, 18 uA
+* make vbias from a doubler replica on a ct replica
+* The replica's source sits on a long triode device gated from vbias, so the tank's DC level is set against vss, not
+* the supply, and rises at the corners where the doubler's Vgs falls. Bench gate_bias reads vbias 1.417, 1.484 and
+* 1.534 V with ct at 0.595, 0.729 and 0.845 V at slow, tt and fast.
+xrepdoubler vbias vbias repct repct sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=3 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ doubler length, 20 uA/um in 1 um fingers, whose narrow-width threshold brings its Vgs near the doubler's at 37.5 uA/um
+xrepct repct vbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 nf=3 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ long, so vbias stays under 1.42 V at slow and leaves the mirror about 0.19 V
+* The replica's body is its source, as in the doubler, so it needs its own isolated p-well when drawn.
 
 * make vvar
 * A Vgs multiplier near the zero-temperature-coefficient density makes vvar, and the resistor ratio cancels the sheet corners.
-xvarref vvar vargate vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.6 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ smallest spread of Vgs
-xvarupper vvar vargate vss sky130_fd_pr__res_high_po w=0.35 l=23.8 $ 24 kohm
-xvarlower vargate vss vss sky130_fd_pr__res_high_po w=0.35 l=56 $ 56 kohm, about 15 uA
+* Three copies of the W=1.5 L=0.6 multiplier in parallel keep its density, value and temperature coefficient.
+xvarref vvar vargate vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.6 nf=3 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ three 1.5 um fingers at the smallest spread of Vgs
+xvarupper1 vvar vargate vss sky130_fd_pr__res_high_po w=0.35 l=23.8 $ 24 kohm
+xvarupper2 vvar vargate vss sky130_fd_pr__res_high_po w=0.35 l=23.8 $ 24 kohm
+xvarupper3 vvar vargate vss sky130_fd_pr__res_high_po w=0.35 l=23.8 $ 24 kohm
+xvarlower1 vargate vss vss sky130_fd_pr__res_high_po w=0.35 l=56 $ 56 kohm, about 15 uA
+xvarlower2 vargate vss vss sky130_fd_pr__res_high_po w=0.35 l=56 $ 56 kohm, about 15 uA
+xvarlower3 vargate vss vss sky130_fd_pr__res_high_po w=0.35 l=56 $ 56 kohm, about 15 uA
 
-* boost vtail, vgsw and vvar for about 15 ns after en rises
+* boost vtail, vgsw and vbias for about 15 ns after en rises
 * Short devices slaved to the mirror gate add current only while boostb is low, so the nodes slew at several times their branch current.
 xdelayres en delayed vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
 xdelaycap delayed vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 20 ns
@@ -54,14 +63,27 @@ xboostinvp boostb delayedb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 xboostinvn boostb delayedb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
 xboosttail boosttail iref vsw vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ brings vtail near final by the end of the boost
 xboostgsw boostgsw iref vsw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ strongest, vgsw charges eight coupling-cap gates through 20 kohm
-xboostvar boostvar iref vsw vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vvar is not timed, a modest boost
+xboostbias boostbias iref vsw vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 500 uA at slow, charges the decoupling and four doubler-gate MIMs in 15 ns
 * One switch for each output, on the output side, so no path joins two outputs once the boost ends.
 xswitchtail vtail boostb boosttail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches its source device
 xswitchgsw vgsw boostb boostgsw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches its source device
-xswitchvar vvar boostb boostvar vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches its source device
+xswitchbias vbias boostb boostbias vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches its source device
+
+* boost vvar for longer after en rises
+* The four varactor-gate networks charge through 22 kohm with a time constant near 50 ns, so vvar needs a longer
+* boost of its own. The multiplier sinks what the gates do not take, so vvar overshoots during the boost and the
+* gates come up faster. The delay is res_high_po and MIM as the networks are, so the two track over the corners.
+xvardelayres en vardelayed vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
+xvardelaycap vardelayed vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF, 135 ns
+xvardelayinvp vardelayedb vardelayed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, to limit crowbar current on the slow ramp
+xvardelayinvn vardelayedb vardelayed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, as above
+xvarboostinvp boostvarb vardelayedb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+xvarboostinvn boostvarb vardelayedb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
+xboostvar boostvar iref vsw vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 300 uA at slow, near the four networks' pull at vvar's final value
+xswitchvar vvar boostvarb boostvar vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches its source device
 
 * decouple the outputs
 xdecgsw vgsw vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, holds vgsw against the switch gates' RF
-xdecbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, holds vbias against the doubler gates' RF
-xdecvar vvar vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, against the varactor gates' RF
+xdecbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, holds vbias against the doubler gates' RF and slows what a supply step leaves on it
+xdecvar vvar vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, against the varactor gates' RF and a supply step
 .ends gate_bias
