@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNERS ?= tt,slow,fast
 JOBS ?= 4
 
-.PHONY: all check test signoff pending lo layout picture model flow trim-table datasheet tuning crossings clean
+.PHONY: all check test signoff pending lo layout picture model flow trim-table datasheet datasheet-plots tuning crossings clean
 
 all: check
 
@@ -63,7 +63,11 @@ datasheet: picture
 	signoff sim $(CONFIG) noise --corner $(CORNERS) --samples 0 --out $(DATASHEET)/noise -j 3
 	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 --out $(DATASHEET)/model -j 3
 	signoff sim $(CONFIG) supply_step --corner $(CORNERS) --samples 0 --out $(DATASHEET)/supply_step -j 3
-	$(PYTHON) benches/datasheet_plots.py $(DATASHEET) doc --commit $$(git rev-parse --short HEAD)
+	$(MAKE) datasheet-plots RUNS=$(DATASHEET) COMMIT=$$(git rev-parse --short HEAD)
+
+# draw the plots from runs already made, such as a whole sign-off's build/signoff/honquad/spec
+datasheet-plots:
+	$(PYTHON) benches/datasheet_plots.py $(RUNS) doc --commit $(COMMIT)
 
 # sweep the tuning curves at codes 0, 8 and 15 and record them in doc/tuning.rst
 tuning:

@@ -26,11 +26,12 @@ DPI = 110
 
 
 def run_folder(base, bench, corner):
-    """Run folder of one bench at one corner under a signoff sim --out folder."""
-    folder = Path(base) / bench / "spec" / bench / corner
-    if not folder.is_dir():
-        raise SystemExit(f"datasheet_plots: error: no run folder {folder}")
-    return folder
+    """Run folder of one bench at one corner, under a signoff sim --out folder for each bench or in a signoff run's
+    spec folder."""
+    for folder in (Path(base) / bench / "spec" / bench / corner, Path(base) / bench / corner):
+        if folder.is_dir():
+            return folder
+    raise SystemExit(f"datasheet_plots: error: no run folder of {bench} at {corner} in {base}")
 
 
 def save(figure, path, source):
@@ -143,9 +144,9 @@ def supply_step(base, output, commit):
 
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from the runs of make datasheet.")
-    parser.add_argument("runs", help="folder holding one signoff sim --out folder for each bench")
+    parser.add_argument("runs", help="folder holding one signoff sim --out folder for each bench, or a signoff run's spec folder")
     parser.add_argument("output", help="folder for the PNG files")
-    parser.add_argument("--commit", required=True, help="commit that the runs ran on")
+    parser.add_argument("--commit", required=True, help="commit that the runs ran on, named in each plot")
     arguments = parser.parse_args()
     output = Path(arguments.output)
     for draw in (tuning_curves, output_waveform, startup, phase_noise, supply_step):

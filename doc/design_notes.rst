@@ -152,3 +152,29 @@ of the first extracted circuit the line predicted codes 9 and 10 within 0.4 MHz 
 source holds each sample for 40 ps instead of 10 ps, which keeps 99% of its density at the core frequency and cut the
 run from 18 to 7 minutes, since every new sample is a breakpoint (start-up at slow 87.14 ns against 87.11 ns before).
 The trim bench simulates both tuning ends of each point side by side, which halves its length but not its CPU.
+
+Supply step
+-----------
+
+The doubler gates were held at 0.915 of the supply, so the tank's DC level followed vdd, and each varactor gate,
+AC-coupled to the tank, took most of that step and released it over about 50 ns. Bench supply_step measures the
+output frequency over each core period against a run without the step, because with en high vvar still creeps for
+microseconds and moves the output by several MHz over the record, and a pre-step reference counted about 5 MHz of that
+drift as deviation. On the old bias at tt, code 9, 0.9 V, a 50 mV step on a 1 ns edge moved the output by -10.7 MHz
+after 21 ns, -7.2 MHz after 100 ns and -3.1 MHz after 250 ns (-50.2 MHz/V settled).
+
+vbias now comes from a 60 uA mirror branch into a replica of one doubler (three 1 um fingers, because a single 3 um
+finger ran 30 mV lower by its narrow-width threshold), which sits on a long triode device gated from vbias in place
+of ct. The tank's DC level is then set against vss. A 20 uA replica let vbias move 60 mV after the start kick, so it
+runs at three times iref. Bench gate_bias reads vbias at 1.417, 1.484 and 1.534 V and ct at 0.595, 0.729 and 0.845 V
+at slow, tt and fast, and bench supply_step gives a peak deviation of 2.16, 1.95 and 1.68 MHz and a pushing of -9.3,
+-8.5 and -7.0 MHz/V (commit 658c78a, ``signoff sim`` at each corner). Slow still misses 2 MHz, which is the first
+recorded attempt on that row. Most of what remains is ct rising about 9 mV within 8 ns of the step, which is read as
+the doubler's output conductance, since its drain steps with the supply through the output coil (not isolated in a
+run). The mirror branches add 3 to 4 mV on vbias and vvar. The next attempts are longer mirror devices on the vbias and
+vvar branches, or a vbias that falls slightly with vdd to cancel the ct term. The 4 pF decoupling that took tt under
+2 MHz slowed start-up at slow from 87 to 112.5 ns (bench startup), within its 150 ns.
+
+The vvar multiplier is now three copies of the old one in parallel at 90 uA, with its own 135 ns boost, because the
+15 ns boost left the varactor gates charged short and vvar fell and crept back. vvar settles in 98, 149 and 162 ns at
+tt, slow and fast (bench gate_bias), where it took 508, 700 and 313 ns, so fast is still 12 ns over the start-up time.

@@ -72,8 +72,11 @@ signoff/pending.
    * - DR-9
      - A dead div8 leaves done low forever.
      - minor
-     - done is raised in the clk_ref domain a fixed number of cycles after the gate closes, with a div8-alive flag.
-     - Not built yet: the logic part, listed in signoff/pending.
+     - done is raised in the clk_ref domain GATE_CYCLES + 10 cycles after start is sampled, whether div8 runs or
+       not, and a div8-alive flag leads the frame. The counter is cleared when the gate opens.
+     - Row logic_bench on bench logic (tb/honquad_count_tb.sv): div8 dead since reset, stopped low and high after a
+       count, stopped during the gate, and reset while div8 is stopped, each with done on time and the flag low;
+       row logic_reset; row testmode_count on the whole circuit reads the flag high.
    * - R2-1
      - The trim bench re-trims at every temperature and supply, but a part is trimmed once at 27 C and 1.8 V and keeps
        its code.
@@ -102,15 +105,31 @@ signoff/pending.
        re-centred with the centring MIMs (doc/design_notes.rst, coupling-gate resistor noise).
      - Rows phase_noise and fom on bench noise at tt, slow and fast, which also lists the contributions at the carrier
        by device; rows rotation_unique and rotation_frequency at every corner.
+   * - R3-2
+     - A model fitted at the tuning ends puts C(0.9 V) at their mean, while the S-shaped curve's step moves with the
+       corner, so it missed the transistors by 1.8% at fast, code 8.
+     - serious
+     - The model bench fits the C-V shape (ends, centre and width of a tanh) from seven tuning points at code 0 and
+       the bank from codes 0 and 15, then compares at code 8, 0.9 V, outside the fit.
+     - Row model_agreement on bench model at tt, slow and fast on the extracted core; the planted fault
+       tests/faults/bank_bit_pin.patch, which leaves codes 0 and 15 alone, fails it.
+   * - R3-3
+     - vbias was 0.915 of the supply, so a 50 mV supply step moved the tank's DC level and, through the AC-coupled
+       varactor gates, the output by -10.7 MHz after 21 ns at tt, about 300 degrees of output phase in all.
+     - serious
+     - vbias comes from a replica of the doubler on a replica of ct, fed from iref, so the tank's DC level is set
+       against vss (doc/design_notes.rst, supply step).
+     - Row supply_step_deviation on bench supply_step at tt, slow and fast, against a run without the step: met at
+       tt and fast, 2.16 MHz at slow against 2 MHz, listed in signoff/pending.
    * - R3-4
      - The core reaches 1.563 GHz at fast, code 0, 1.6 V tuning, above the 1.45 GHz at which the divider was shown to
        work, and the trim tool refused healthy counts such as 19,021 at tt, code 0, 1.6 V.
      - serious
      - The divider is shown at 1.6 GHz, and the trim tool accepts counts up to a 1600 MHz core (20,480 counts over
-       1024 cycles). div8 is to be timed at 5.0 ns.
+       1024 cycles). div8 is timed at 5.0 ns (195 MHz), and the logic's testbench counts up to 195.4 MHz.
      - Row prescaler_division_highest at 1.6 GHz at every corner, and the prescaler at 1.6 GHz at ff, 1.62 V, 85 C and
-       at sf and fs in doc/crossings.rst (``make crossings``); tests/test_trim.py with 19,021 counts. The timing at
-       5.0 ns comes with the logic part.
+       at sf and fs in doc/crossings.rst (``make crossings``); tests/test_trim.py with 19,021 counts; rows
+       logic_setup_slack_slow and logic_setup_slack_fast on bench flow with div8 at 5.0 ns.
    * - R3-5
      - The kit's LVS setup adds parallel cap_var_lvt fingers by w and knows no vm, so ``w=10 l=0.5 vm=20`` could not
        match twenty drawn fingers.
