@@ -17,9 +17,11 @@ names the run that set it, on the schematic.
      - The stack needs a doubler gate above the supply otherwise (doc/design_notes.rst, stack headroom)
    * - Doubler gate level
      - vbias of about 1.35 V from a replica
-     - 0.915 of the supply (1.63 V at tt, 1.47 V at slow)
-     - The tank's DC level is vbias less the doubler's Vgs (0.85, 0.63 and 1.07 V at tt, slow and fast, operating
-       points of bench startup), so a doubler gate near the rail leaves the tail and the switch pair their headroom
+     - From a replica of the doubler on a replica of ct, fed from iref (1.484, 1.417 and 1.534 V at tt, slow and
+       fast, bench gate_bias on commit 658c78a)
+     - The tank's DC level is vbias less the doubler's Vgs (ct 0.729, 0.595 and 0.845 V), so a doubler gate near the
+       rail leaves the tail and the switch pair their headroom. It was 0.915 of the supply, which let a supply step
+       move the output by 10.7 MHz (doc/design_notes.rst, supply step)
    * - Doubler body
      - substrate
      - ct, in an isolated p-well

@@ -12,7 +12,8 @@ the switch pair needs a Vgs of 0.83 V and the doubler 0.83 to 0.95 V with body e
 needed a doubler gate of 1.87 V at tt and 2.04 V at slow. The tail fell to 0.1 V at tt and into deep triode at slow,
 where the stack carried 0.45 mA (bench gate_bias with the plan's stack). The fix has three parts. The doubler pair sits
 in an isolated p-well with its body on ct, the switch and coupling gates are AC-coupled and biased from a replica one
-switch Vgs above a tail Vds of about 0.2 V (vgsw), and the doubler gates are held at 0.915 of the supply. The tank's
+switch Vgs above a tail Vds of about 0.2 V (vgsw), and the doubler gates were held at 0.915 of the supply (now from a
+replica, see supply step below). The tank's
 DC level is then vbias less the doubler's Vgs, not a threshold below the switch gates. With vgsw near 1.095 V at every
 corner, the tank sits at 0.85 V at tt (0.24 V below the switch gates), 0.63 V at slow and 1.07 V at fast (operating
 points of bench startup). Bench gate_bias gives 1.51, 1.42 and 1.58 mA a stack at tt, slow and fast, measured in the
