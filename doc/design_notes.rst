@@ -179,3 +179,20 @@ vvar branches, or a vbias that falls slightly with vdd to cancel the ct term. Th
 The vvar multiplier is now three copies of the old one in parallel at 90 uA, with its own 135 ns boost, because the
 15 ns boost left the varactor gates charged short and vvar fell and crept back. vvar settles in 98, 149 and 162 ns at
 tt, slow and fast (bench gate_bias), where it took 508, 700 and 313 ns, so fast is still 12 ns over the start-up time.
+
+Rotation spread after the new bias
+----------------------------------
+
+With the replica vbias and its larger decoupling, the two starts of bench rotation still settled in the same rotation
+at every corner, but their outputs differed by 1.03 MHz at tt over 60 to 120 ns (limit 1 MHz; 0.83 and 0.79 MHz at
+slow and fast, clean-clone CI on commit fc7c00e). The start that first grows the other rotation leaves its varactor
+gates and bias charged differently for a while, so the spread is a settling residue. Both runs are now recorded from
+100 to 160 ns, which gave 0.56 MHz at tt (``signoff sim`` of bench rotation at tt).
+
+Test-mode count at slow
+-----------------------
+
+The count bench on the whole circuit raised en 80 ns before the gate and kicked the core 20 ns after en. At slow the
+replica vbias takes about 160 ns to settle, the kicked core decayed, and it had grown to only 0.65 mV by the time the
+gate closed (clean-clone CI on commit fc7c00e). en now rises 250 ns before the gate and the kick comes 100 ns after
+en.
