@@ -89,7 +89,7 @@ def output_waveform(base, output, commit):
     spectrum.set_ylabel("dBc")
     spectrum.set_ylim(-100, 5)
     spectrum.grid(alpha=0.3)
-    save(figure, output / "output_waveform.png", f"signoff sim lo --corner tt, extracted core, commit {commit}")
+    save(figure, output / "output_waveform.png", f"bench lo at tt, extracted core, commit {commit}")
 
 
 def startup(base, output, commit):
@@ -103,7 +103,7 @@ def startup(base, output, commit):
     axis.set_ylabel("V")
     axis.legend(fontsize=7, loc="lower right")
     axis.grid(alpha=0.3)
-    save(figure, output / "startup.png", f"signoff sim startup --corner slow, extracted core, commit {commit}")
+    save(figure, output / "startup.png", f"bench startup at slow, extracted core, commit {commit}")
 
 
 def phase_noise(base, output, commit):
@@ -118,7 +118,7 @@ def phase_noise(base, output, commit):
     axis.set_ylabel("phase noise (dBc/Hz)")
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3, which="both")
-    save(figure, output / "phase_noise.png", f"signoff sim noise, Leeson estimate from .noise, commit {commit}")
+    save(figure, output / "phase_noise.png", f"bench noise, Leeson estimate from .noise, commit {commit}")
 
 
 def supply_step(base, output, commit):
@@ -139,7 +139,7 @@ def supply_step(base, output, commit):
     axis.set_ylabel("output frequency change (MHz)")
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
-    save(figure, output / "supply_step.png", f"signoff sim supply_step, extracted core, commit {commit}")
+    save(figure, output / "supply_step.png", f"bench supply_step, extracted core, commit {commit}")
 
 
 def main():

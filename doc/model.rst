@@ -86,13 +86,13 @@ The defaults are the tt fit of the model bench on the extracted core (``signoff 
 Parameter          Unit  tt, default  slow         fast         Meaning
 =================  ====  ===========  ===========  ===========  ===============================================
 l_tank             H     11n          11n          11n          Differential coil, held at its drawn value
-c_fixed            F     1.12379p     1.21686p     1.03762p     Tank capacitance at code 0 and vtune = v_var
-c_lsb              F     42.5695f     49.0834f     36.4457f     Capacitance of the bank's LSB
-c_var              F     230.633f     225.074f     228.002f     Varactor swing over its S
-v_var              V     0.997621     0.939809     1.05387      Centre of the S
-w_var              V     0.329755     0.328182     0.320526     Width of the S
-amplitude          V     0.514        0.482        0.565        Differential peak at 2f, median of the fit runs
-fund_rejection_db  dB    57.59        60.45        56.04        Fundamental below 2f, least of the fit runs
+c_fixed            F     1.12902p     1.22085p     1.04238p     Tank capacitance at code 0 and vtune = v_var
+c_lsb              F     42.3362f     48.8878f     36.2539f     Capacitance of the bank's LSB
+c_var              F     226.403f     221.838f     224.539f     Varactor swing over its S
+v_var              V     0.984537     0.925355     1.04533      Centre of the S
+w_var              V     0.31796      0.313257     0.311884     Width of the S
+amplitude          V     0.512        0.480        0.562        Differential peak at 2f, median of the fit runs
+fund_rejection_db  dB    58.98        58.37        56.77        Fundamental below 2f, least of the fit runs
 tau_amp            s     2n                                     Growth and decay time of the circle
 t_rise             s     100p                                   Rise time of div8
 v_edge             V     10m                                    Width of the input threshold
@@ -117,13 +117,14 @@ always fitted from the sweep.
 ======  =================  ===================  ===============  =====================  ==============
 Corner  Fit residual, rms  Fit residual, worst  Model at code 8  Transistors at code 8  freq_error_pct
 ======  =================  ===================  ===============  =====================  ==============
-tt      0.115%             0.167%               2480.1 MHz       2478.7 MHz             0.058%
-slow    0.092%             0.140%               2382.2 MHz       2386.6 MHz             0.183%
-fast    0.121%             0.204%               2583.5 MHz       2576.2 MHz             0.283%
+tt      0.119%             0.172%               2480.4 MHz       2478.2 MHz             0.091%
+slow    0.093%             0.143%               2383.8 MHz       2388.1 MHz             0.180%
+fast    0.124%             0.200%               2582.4 MHz       2573.8 MHz             0.332%
 ======  =================  ===================  ===============  =====================  ==============
 
-The code 8 columns are at 0.9 V. Each row comes from ``signoff sim`` of the bench model at its corner with
-``--samples 0``, on the extracted core of commit eae8b50, whose circuit and layout are those of 6afc904.
+The code 8 columns are at 0.9 V. Each row comes from the bench model in the clean-clone CI run on commit e15894c (the
+circuit with the replica vbias), and ``signoff sim`` of the bench at tt with ``--samples 0`` on the same circuit gave
+the same tt row.
 
 Long records
 ------------

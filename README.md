@@ -34,40 +34,71 @@ by 8 for a counter, so that a tester can choose the band code.
 | outp, outn | out | about vdd | Differential 2.44 GHz output into the output coil, whose centre tap is on vdd |
 | div8 | out | CMOS | I core frequency divided by 8 in test mode, low otherwise |
 
+## Ports of the count logic honquad_count
+
+| Pin | Direction | Level | Meaning |
+|---|---|---|---|
+| clk_ref | in | CMOS | 10 MHz reference; sdo, sdo_valid and done change just after its rising edge |
+| rst_n | in | CMOS | Asynchronous reset, active low; hold it low over at least two clk_ref edges |
+| start | in | CMOS | A rising edge, sampled on clk_ref, starts a measurement; another restarts it |
+| div8 | in | CMOS | Prescaled I core, up to 195.4 MHz |
+| sdo | out | CMOS | 25-bit frame: alive flag, then count[23:0] MSB first; sample on the falling edge of clk_ref |
+| sdo_valid | out | CMOS | High for exactly the 25 cycles of the frame |
+| done | out | CMOS | Rises GATE_CYCLES + 10 clk_ref cycles after start is sampled, with the first frame bit, even when div8 is dead |
+
+The gate lasts GATE_CYCLES cycles of clk_ref (1024 in the product), and a count gives the I core frequency as
+8 x count x f_ref / GATE_CYCLES. doc/datasheet.rst is the user guide of the IP, doc/count_logic.rst describes the
+logic, and doc/model.rst the Verilog-A model.
+
 ## Results
 
-The figures come from one clean-clone CI run (`HOME=$(mktemp -d) bash .ci/run`, which runs `make check`) on commit
-9d22598, 2026-12-23, at the kit's corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, res and cap high; fast: ff,
-1.98 V, 85 C, res and cap low). Every row simulates the extracted drawn core (capacitance only) with the gate bias,
-the clock buffers and the divider as schematics with estimated wire loads. signoff labels such rows "met on the
-schematic", because those blocks have no layout. The schematic column gives the worst of tt, slow and fast for the
-same core netlist before it was drawn (`signoff sim` runs on the schematic of commit d0d946f), where it was run.
+The figures come from one clean-clone CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`, which runs `make check`) on
+commit e15894c, 2026-12-23, at the kit's corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, res and cap high; fast:
+ff, 1.98 V, 85 C, res and cap low). Every transistor row simulates the extracted drawn core (capacitance only) with
+the gate bias, the clock buffers and the divider as schematics with estimated wire loads. signoff labels such rows
+"met on the schematic", because those blocks have no layout. The model rows run the Verilog-A model fitted on the
+extracted core, and the logic rows run the RTL and its routed netlist.
 
-| Figure | Limit | Schematic | Extracted, tt | Extracted, slow | Extracted, fast | Bench |
+| Figure | Limit | tt | slow | fast | Simulated on | Bench |
 |---|---|---|---|---|---|---|
-| Output frequency at 0.9 V, chosen code | 2.400 to 2.4835 GHz at tt | 2.4400 (code 9, tt) | 2.4462 (code 9) | 2.4310 (code 7) | 2.4501 (code 12) | lo |
-| Band coverage margin of the trimmed code | at least 0 MHz | not run | 44.8 (code 10) | 39.7 (code 7) | 44.4 (code 14) | trim |
-| Coverage of the code trimmed at 27 C, 1.8 V and held | at least 0 MHz | not run | 40.0 | 32.5 | 42.6 | trim |
-| Output over I core frequency | 1.999 to 2.001 | 2.0000 | 2.0000 | 2.0000 | 2.0000 | lo |
-| Output amplitude, differential peak | at least 150 mV | 526 mV | 668 mV | 675 mV | 585 mV | lo |
-| Drawn core alone: output amplitude | at least 150 mV | 758 mV (tt) | 677 mV | 696 mV | 692 mV | core |
-| Fundamental rejection, worst of 10 samples | at least 20 dB | not run | 44.6 dB | 43.1 dB | 44.6 dB | lo, mismatch |
-| Quadrature error, worst of 10 samples | at most 5 deg | not run | 3.27 deg | 3.60 deg | 2.85 deg | lo, mismatch |
-| Start-up to 90% amplitude | at most 150 ns at slow | | | 87.1 ns | | startup |
-| Prescaler ratio at 1.0, 1.35 and 1.6 GHz | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | 8.000 | prescaler |
-| Supply power, normal mode | at most 6.5 mW at tt | 5.86 mW | 5.85 mW | | | lo |
-| Phase noise at 1 MHz, estimate from .noise (stretch) | at most -105 dBc/Hz | -105.3 | -105.7 | -107.0 | -105.6 | noise |
-| FOM, estimate (stretch) | at most -166 dBc/Hz | -165.2 | -165.8 | -167.4 | -165.4 | noise |
-| Rotation from either start | one rotation, within 1 MHz | Q lags, 0.45 MHz | Q lags, 0.58 MHz | Q lags, 0.54 MHz | Q lags, 0.42 MHz | rotation |
-| Test mode: core over div8, worst of codes 0, 8 and 15 | 8 +/- 0.01 | not run | 8.0005 | 8.0006 | 8.0004 | testmode |
-| Test mode: pull of the core frequency | at most 0.1% | not run | 0.030% | 0.018% | 0.041% | testmode |
-| Stack current rise when oscillating | at most 10% | 3.3% | 1.8% | 3.0% | 1.4% | lo |
-| Tail headroom of the quiescent stack | at least 0.15 V | not run | 0.226 V | 0.164 V | 0.282 V | gate_bias |
+| Output frequency at 0.9 V, chosen code | 2.400 to 2.4835 GHz at tt | 2.4474 GHz (code 9) |  |  | extracted | lo |
+| Band coverage margin of the trimmed code | at least 0 MHz | 42.7 MHz (code 10) | 37.5 MHz (code 7) | 42.8 MHz (code 14) | extracted | trim |
+| Coverage of the code trimmed at 27 C, 1.8 V and held | at least 0 MHz | 40.6 MHz (code 10) | 33.8 MHz (code 7) | 42.6 MHz (code 14) | extracted | trim |
+| Output over I core frequency | 1.999 to 2.001 | 2.0000 | 2.0000 | 2.0000 | extracted | lo |
+| Output amplitude, differential peak | at least 150 mV | 663 mV | 671 mV | 581 mV | extracted | lo |
+| Drawn core alone: output amplitude | at least 150 mV | 673 mV | 695 mV | 701 mV | extracted | core |
+| Fundamental rejection, worst of 10 samples | at least 20 dB | 45.4 dB | 43.5 dB | 45.2 dB | extracted | lo, mismatch |
+| Quadrature error, worst of 10 samples | at most 5 deg | 3.36 deg | 3.85 deg | 3.04 deg | extracted | lo, mismatch |
+| Start-up to 90% amplitude | at most 150 ns at slow |  | 112.5 ns |  | extracted | startup |
+| Prescaler ratio at 1.0 and 1.35 GHz | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | schematic | prescaler |
+| Prescaler ratio at 1.6 GHz | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | schematic | prescaler |
+| Supply power, normal mode | at most 6.5 mW at tt | 6.01 mW |  |  | extracted | lo |
+| Model against the extracted core at code 8, 0.9 V | at most 1% | 0.091% | 0.180% | 0.332% | model | model |
+| Decoded count around the model, 16-cycle gate | at most 2 counts at tt | 0.035 counts |  |  | model and RTL | cosim |
+| Decoded count on the whole circuit, 2-cycle gate | at most 1 count | 0.02 counts | 0.06 counts | 0.20 counts | extracted and RTL | testmode_count |
+| Failed checks of the logic testbench | 0 | 0 |  |  | RTL | logic |
+| Outputs unknown after reset | 0 | 0 |  |  | RTL | logic |
+| Setup slack, slow Liberty corner | at least 0 ns | 1.398 ns |  |  | routed | flow |
+| Hold slack, slow Liberty corner | at least 0 ns | 0.243 ns |  |  | routed | flow |
+| Setup slack, fast Liberty corner | at least 0 ns | 3.921 ns |  |  | routed | flow |
+| Hold slack, fast Liberty corner | at least 0 ns | 0.126 ns |  |  | routed | flow |
+| Routing and DRC violations of the logic | 0 | 0 |  |  | routed | flow |
+| Phase noise at 1 MHz, estimate from .noise (stretch) | at most -105 dBc/Hz | -105.2 | -106.8 | -104.9 | extracted | noise |
+| FOM, estimate (stretch) | at most -166 dBc/Hz | -165.2 | -167.2 | -164.6 | extracted | noise |
+| Output spread between the two starts, same rotation | at most 1 MHz | 0.56 MHz | 0.46 MHz | 0.42 MHz | extracted | rotation |
+| Test mode: core over div8, worst of codes 0, 8 and 15 | 7.99 to 8.01 | 8.0009 | 8.0011 | 8.0008 | extracted | testmode |
+| Test mode: pull of the core frequency | at most 0.1% | 0.030% | 0.017% | 0.040% | extracted | testmode |
+| Stack current rise when oscillating | at most 10% | 1.8% | 3.1% | 1.3% | extracted | lo |
+| Tail headroom of the quiescent stack | at least 0.15 V | 0.219 V | 0.163 V | 0.269 V | extracted | gate_bias |
+| Tank load change between modes, each side | at most 6 fF | 2.34 fF | 1.73 fF | 2.99 fF | schematic | buffer_load |
+| Peak output deviation after a 50 mV, 1 ns supply step | at most 2 MHz | 1.95 MHz | 2.16 MHz | 1.68 MHz | extracted | supply_step |
+| Static supply pushing at code 9, 0.9 V | none | -8.5 MHz/V | -9.3 MHz/V | -7.0 MHz/V | extracted | supply_step |
 
 The drawn core's row comes from signoff/honquad_core.toml in the same run, which ends SIGNOFF OPEN on one tool row
-(Magic's licon.16 on the varactor gates, listed in signoff/pending). An empty cell means the row is judged only at
-the corner shown. The FOM misses its stretch limit at tt and fast by up to 0.6 dB. The corner crossings are recorded
-in doc/crossings.rst. What is not met or not built yet is listed, with its reason, in signoff/pending.
+(Magic's licon.16 on the varactor gates). An empty cell means the row is judged only at the corner shown. The
+supply-step row misses at slow and the stretch rows miss where the table shows. What is not met is listed, with its
+reason, in signoff/pending. The corner crossings are recorded in doc/crossings.rst (on an earlier gate bias), and the
+datasheet, doc/datasheet.rst, gives the same figures with plots.
 
 ## The drawn core
 
@@ -92,7 +123,8 @@ signoff/honquad.toml simulates the same extracted netlist.
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice, Magic, netgen, KLayout and
-the SKY130 PDK under $PDK_ROOT, and Python with numpy, pytest and the klayout module. Only a run whose last line is
+the SKY130 PDK under $PDK_ROOT, Icarus Verilog, OpenVAF, Yosys and the OpenROAD flow under $FLOW_HOME, and Python
+with numpy, pytest and the klayout module. Only a run whose last line is
 SIGNOFF PASS is signed off.
 
 Run the LO at the typical corner (the band search, then one measured run):
@@ -104,6 +136,9 @@ open items (the command that CI runs):
 
     make check
 
-`make tuning` sweeps the tuning curves into doc/tuning.rst, and `make crossings` runs the shortest bench of each block
-at the crossings of the corners into doc/crossings.rst. The design review table is in doc/design_review.rst,
+`make tuning` sweeps the tuning curves into doc/tuning.rst, `make crossings` runs the shortest bench of each block
+at the crossings of the corners into doc/crossings.rst, `make trim-table` fits the model at each corner and writes
+doc/trim_table.rst, `make flow` runs the count logic through the OpenROAD flow, `make model` compiles the Verilog-A
+model into build/model, and `make datasheet` runs the benches behind the datasheet's plots and draws them into doc/
+(it needs matplotlib). The design review table is in doc/design_review.rst,
 the design failures met so far in doc/design_notes.rst, and the budget changes in doc/budgets.rst.
