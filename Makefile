@@ -17,7 +17,7 @@ check: test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	status=0; signoff run $(CORE_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 pending:
@@ -36,7 +36,7 @@ layout:
 picture: layout
 	$(PYTHON) layout/picture.py build/layout/honquad_core.gds doc/core_layout.png
 
-# compile the behavioural model for decks that load it; the model and cosim benches compile their own copy
+# compile the behavioural model, which the sign-off configuration loads into every deck
 model: build/model/honquad.osdi
 
 build/model/honquad.osdi: model/honquad.va
