@@ -2,17 +2,14 @@
 """Count decoding around the behavioural model."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from honquad import cosim, frame, measure, raw  # noqa: E402
+from honquad import cosim, frame, measure, raw, spice  # noqa: E402
 
-MODEL = ROOT / "model" / "honquad.va"
 GATE_CYCLES = 16
 REFERENCE_HZ = 10e6
 CODE = 8
@@ -28,11 +25,6 @@ STEP = 20e-12
 
 # Measure div8 once the model's circle has settled
 SETTLED = 0.5e-6
-
-SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-osdi '{osdi}'
-"""
 
 DECK = """Honquad count decoding around the model, code {code}, {vtune} V tuning, {vdd} V
 .param vdd={vdd}
@@ -69,32 +61,18 @@ class BenchError(Exception):
     """A build, a run or a decoding that failed."""
 
 
-def run(command, where, log):
-    print("running", " ".join(str(part) for part in command), flush=True)
-    with open(log, "w") as stream:
-        try:
-            result = subprocess.run(command, cwd=where, stdout=stream, stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise BenchError(f"cannot run {command[0]} ({error})") from error
-    if result.returncode != 0:
-        raise BenchError(f"{command[0]} exited with {result.returncode}, see {log}")
-
-
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "cosim"))
     work.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
 
-    # Build the model and the logic
-    osdi = work / "honquad.osdi"
-    osdi.unlink(missing_ok=True)
-    run(["openvaf", MODEL, "-o", osdi], work, work / "openvaf.log")
-    if not osdi.is_file():
-        raise BenchError("openvaf wrote no model")
+    # Build the logic
+    # The configuration's start-up file loads the compiled model.
     try:
+        spice.check_environment()
         image = cosim.compile_logic(work, GATE_CYCLES)
-    except cosim.CosimError as error:
+    except (spice.SpiceError, cosim.CosimError) as error:
         raise BenchError(str(error)) from error
 
     # Simulate
@@ -106,15 +84,13 @@ def main():
         start_rise=START_RISE, start_rise_end=START_RISE + edge, start_fall=START_FALL,
         start_fall_end=START_FALL + edge, logic=cosim.logic_lines(image, GATE_CYCLES), step=STEP, stop=STOP,
     )
-    (work / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
-    (work / "cosim.sp").write_text(deck)
-    raw_file = work / "cosim.raw"
-    raw_file.unlink(missing_ok=True)
-    log = work / "cosim.log"
-    run(["ngspice", "-b", "-r", raw_file.name, "cosim.sp"], work, log)
-    errors = [line for line in log.read_text().splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
-    if errors:
-        raise BenchError(f"cosim.sp: {errors[0].strip()}")
+    deck_file = work / "cosim.sp"
+    deck_file.write_text(deck)
+    print(f"running ngspice on {deck_file}", flush=True)
+    try:
+        raw_file = spice.run(deck_file)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from error
 
     # Decode the frame and measure the model's own div8
     try:

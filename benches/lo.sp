@@ -26,6 +26,8 @@ destroy all
 alterparam kick = 1
 
 * search the code nearest mid band at the tuning midpoint
+* From the start kick the core frequency is within 0.01% of its value at 30 to 50 ns by 20 ns, and a 20 ps step
+* reads it about 0.17% low, both far inside half a code step of about 0.7%. The chosen code is measured at 10 ps.
 * Each set bit adds its share of the bank, so 1/f^2 runs straight in the code and two codes place the target
 * between them. A failed meas keeps the value that its vector held, so each pair is zeroed in the new plot first
 * and a missing crossing ends the run rather than letting the search go on with a stale frequency.
@@ -35,16 +37,16 @@ let inverse_high = 0
 foreach try 4 12
   alterparam code = $try
   reset
-  tran 10p 50n 0 10p
+  tran 20p 36n 0 20p
   let tfirst = 0
   let tlast = 0
-  meas tran tfirst when v(ti_p)=v(ti_n) rise=1 from=30n
-  meas tran tlast when v(ti_p)=v(ti_n) rise=21 from=30n
+  meas tran tfirst when v(ti_p)=v(ti_n) rise=1 from=20n
+  meas tran tlast when v(ti_p)=v(ti_n) rise=16 from=20n
   if tfirst <= 0 or tlast <= tfirst
-    echo "lo: error: no 20 core cycles after 30 ns at code $try, so the search stops"
+    echo "lo: error: no 15 core cycles after 20 ns at code $try, so the search stops"
     quit 1
   end
-  let fcore = 20/(tlast - tfirst)
+  let fcore = 15/(tlast - tfirst)
   echo "search: code $try core $&fcore Hz"
   if $try = 4
     let inverse_low = 1/fcore^2
@@ -67,10 +69,10 @@ echo "search: chosen code $&trial"
 * measure at the chosen code
 alterparam code = $&trial
 reset
-tran 5p 100n 60n 10p
-meas tran isupply avg i(vdd) from=60n to=100n
-meas tran vsupply avg vdd from=60n to=100n
-meas tran istack avg i(vstack) from=60n to=100n
+tran 5p 80n 40n 10p
+meas tran isupply avg i(vdd) from=40n to=80n
+meas tran vsupply avg vdd from=40n to=80n
+meas tran istack avg i(vstack) from=40n to=80n
 let power_mw = -isupply*vsupply*1e3
 let stack_ma = istack*1e3/2
 let code = trial

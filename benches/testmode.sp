@@ -18,31 +18,31 @@ let fnormal = 0
 * normal mode
 alterparam tmode = 0
 reset
-tran 10p 100n 0 10p
-meas tran tn_first when v(ti_p)=v(ti_n) rise=1 from=30n
-meas tran tn_last when v(ti_p)=v(ti_n) rise=41 from=30n
-let fnormal = 40/(tn_last - tn_first)
+tran 10p 62n 0 10p
+meas tran tn_first when v(ti_p)=v(ti_n) rise=1 from=20n
+meas tran tn_last when v(ti_p)=v(ti_n) rise=33 from=20n
+let fnormal = 32/(tn_last - tn_first)
 echo "normal mode: core $&fnormal Hz"
 destroy all
 
 * test mode
 alterparam tmode = 1
 reset
-tran 10p 100n 0 10p
-meas tran tt_first when v(ti_p)=v(ti_n) rise=1 from=30n
-meas tran tt_last when v(ti_p)=v(ti_n) rise=41 from=30n
-let ftest = 40/(tt_last - tt_first)
+tran 10p 62n 0 10p
+meas tran tt_first when v(ti_p)=v(ti_n) rise=1 from=20n
+meas tran tt_last when v(ti_p)=v(ti_n) rise=33 from=20n
+let ftest = 32/(tt_last - tt_first)
 echo "test mode: core $&ftest Hz"
 
-* time eight div8 periods, and the 64 core cycles that start at the same div8 edge
+* time four div8 periods, and the 32 core cycles that start at the same div8 edge
 * Timing both from one div8 edge makes the ratio insensitive to the core's slow frequency drift.
 let half = vdd[0]/2
-meas tran td_first when v(div8)=$&half rise=1 from=30n
-meas tran td_last when v(div8)=$&half rise=9 from=30n
+meas tran td_first when v(div8)=$&half rise=1 from=20n
+meas tran td_last when v(div8)=$&half rise=5 from=20n
 meas tran tc_first when v(ti_p)=v(ti_n) rise=1 from=$&td_first
-meas tran tc_last when v(ti_p)=v(ti_n) rise=65 from=$&td_first
-let fdiv = 8/(td_last - td_first)
-let fcore = 64/(tc_last - tc_first)
+meas tran tc_last when v(ti_p)=v(ti_n) rise=33 from=$&td_first
+let fdiv = 4/(td_last - td_first)
+let fcore = 32/(tc_last - tc_first)
 echo "test mode: div8 $&fdiv Hz"
 
 let div_ratio = fcore/fdiv

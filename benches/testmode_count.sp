@@ -6,17 +6,19 @@
 .param code=8 vtune=0.9 kick=0
 
 * enables through 1 kohm
-* en is high only from 250 ns before the gate opens until 40 ns after it closes, so the core rests while the logic
-* leaves reset and while it shifts out. The bias takes up to about 160 ns to settle at slow, and div8 must run for a
-* few edges after the close, so that the gate's return falls and the frame reads alive.
-ven ens 0 pwl(0 0 800n 0 800.2n {vdd} 1.29u {vdd} 1.2902u 0)
+* en is high only from 150 ns before the gate opens until 40 ns after it closes, so the core rests while the logic
+* leaves reset and while it shifts out. The count is checked against core cycles of the same record, so vvar may
+* still be settling during the gate, and div8 must run for a few edges after the close so that the gate's return
+* falls and the frame reads alive.
+ven ens 0 pwl(0 0 890n 0 890.2n {vdd} 1.29u {vdd} 1.2902u 0)
 ren ens en 1k
 vtest tests 0 pwl(0 0 2n 0 2.1n {vdd})
 rtest tests test_en 1k
 
 * start the core 100 ns after en, once the bias is near its final value
-ilate_i ti_p ti_n pulse(0 1m 900n 20p 20p 60p 1)
-ilate_q tq_p tq_n pulse(0 1m 900.205n 20p 20p 60p 1)
+* A kick 20 ns after en died away at slow, where the core then grew from numerical noise only after 300 ns.
+ilate_i ti_p ti_n pulse(0 1m 990n 20p 20p 60p 1)
+ilate_q tq_p tq_n pulse(0 1m 990.205n 20p 20p 60p 1)
 
 * reference, reset and start with 1 ns edges
 * The logic leaves reset only after two clk_ref edges with rst_n low, so rst_n rises at 160 ns, and the gate of two

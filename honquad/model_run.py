@@ -1,12 +1,11 @@
 """Runs of the behavioural model in ngspice."""
 
-import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from honquad import measure, raw
+from honquad import measure, raw, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "honquad.va"
@@ -15,11 +14,6 @@ SOURCE = ROOT / "model" / "honquad.va"
 STEP = 2e-12
 STOP = 100e-9
 START = 40e-9
-
-SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-osdi '{osdi}'
-"""
 
 HEADER = """Honquad model at {count} points, {vdd} V
 .model honquad honquad_model {parameters}
@@ -67,9 +61,15 @@ def parameter_line(parameters):
 
 
 def simulate(workdir, osdi, parameters, points, vdd, test=True, enable=True, dividers=True, name="model"):
-    """Raw plot of one model run with an instance at each (code, vtune) point."""
+    """Raw plot of one model run with an instance at each (code, vtune) point.
+
+    Under sign-off, osdi is None and the configuration's start-up file loads the compiled model.
+    """
     workdir = Path(workdir)
-    (workdir / ".spiceinit").write_text(SPICEINIT.format(osdi=Path(osdi).resolve()))
+    if osdi is None:
+        spice.check_environment()
+    else:
+        spice.write_init(workdir, osdi)
 
     # Write one deck with an instance for each point
     parts = [HEADER.format(count=len(points), vdd=f"{vdd:g}", enable=f"{vdd:g}" if enable else "0",
@@ -86,17 +86,10 @@ def simulate(workdir, osdi, parameters, points, vdd, test=True, enable=True, div
     deck.write_text("".join(parts))
 
     # Run
-    raw_file = workdir / f"{name}.raw"
-    log_file = workdir / f"{name}.log"
-    raw_file.unlink(missing_ok=True)
-    with open(log_file, "w") as log:
-        result = subprocess.run(["ngspice", "-b", "-r", raw_file.name, deck.name], cwd=workdir, stdout=log,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise ModelError(f"ngspice failed on {deck.name} with exit status {result.returncode}, see {log_file}")
-    errors = [line for line in log_file.read_text().splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
-    if errors:
-        raise ModelError(f"{deck.name}: {errors[0].strip()}")
+    try:
+        raw_file = spice.run(deck)
+    except spice.SpiceError as error:
+        raise ModelError(str(error)) from error
     plot = raw.read(raw_file, ["time"] + saves)
     if plot["time"][-1] < STOP * (1 - 1e-6):
         raise ModelError(f"{raw_file.name} stops at {plot['time'][-1] * 1e9:.3f} ns, before {STOP * 1e9:g} ns")

@@ -120,6 +120,5 @@ def test_bench_fails_without_its_environment(monkeypatch, capsys):
 
 
 def test_bench_fails_on_a_missing_record(tmp_path):
-    with pytest.raises(Exception) as failure:
+    with pytest.raises(bench.whole.WholeError, match="ngspice failed on core_8_0.9V"):
         bench.transistors(tmp_path, tmp_path / "no_header.spice", tmp_path / "no_netlist.spice", 8, 0.9)
-    assert isinstance(failure.value, (bench.BenchError, bench.raw.RawError))

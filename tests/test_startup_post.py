@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from honquad import raw
-from signals import ngspice_like_time
+from signals import ngspice_like_time, node_voltages
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "startup_post.py"
@@ -32,16 +32,7 @@ def startup_record(final=FINAL, delay=DELAY, tau=TAU, stop=300e-9):
     core_i = core * np.cos(np.pi * OUTPUT_HZ * time)
     core_q = core * np.cos(np.pi * OUTPUT_HZ * time - np.pi / 2)
     enable = 1.62 * np.clip((time - EDGE) / 200e-12 + 0.5, 0.0, 1.0)
-    return {
-        "time": time,
-        "v(outp)": 1.62 + output / 2,
-        "v(outn)": 1.62 - output / 2,
-        "v(ti_p)": 0.8 + core_i / 2,
-        "v(ti_n)": 0.8 - core_i / 2,
-        "v(tq_p)": 0.8 + core_q / 2,
-        "v(tq_n)": 0.8 - core_q / 2,
-        "v(en)": enable,
-    }
+    return {"time": time, **node_voltages(output, core_i, core_q, 1.62, 0.8), "v(en)": enable}
 
 
 def run_post(folder, vectors):

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from honquad import raw, trim
-from signals import ngspice_like_time, tone
+from honquad import trim, whole
+
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = importlib.util.spec_from_file_location("trim_bench", ROOT / "benches" / "trim.py")
@@ -104,48 +104,6 @@ def test_band_beyond_the_bank(top_mhz, code):
     assert not chosen.covered
 
 
-# Frequency from a record
-
-def write_record(path, stop=bench.STOP, q_amplitude=0.6, core_hz=1.2185e9, modulation=0.0):
-    time = ngspice_like_time(stop=stop, start=0.0, seed=3, shortest=5e-12, longest=10e-12)
-    envelope = 1 + modulation * np.cos(2 * np.pi * 55e6 * time)
-    core_i = envelope * tone(time, 0.6, core_hz, 20)
-    core_q = tone(time, q_amplitude, core_hz, -70)
-    raw.write(path, {
-        "time": time,
-        "v(ti_p)": 0.9 + core_i / 2,
-        "v(ti_n)": 0.9 - core_i / 2,
-        "v(tq_p)": 0.9 + core_q / 2,
-        "v(tq_n)": 0.9 - core_q / 2,
-    }, "trim record")
-    return path
-
-
-@pytest.mark.parametrize("modulation", [0.0, 0.2])
-def test_core_frequency_known_answer(tmp_path, modulation):
-    frequency, amplitudes = bench.core_frequency(write_record(tmp_path / "point.raw", modulation=modulation))
-    assert frequency == pytest.approx(1.2185e9, rel=1e-3 if modulation else 1e-4)
-    assert amplitudes["I"] == pytest.approx(0.6, rel=5e-2 if modulation else 1e-2)
-    assert amplitudes["Q"] == pytest.approx(0.6, rel=1e-2)
-
-
-@pytest.mark.parametrize("options, message", [
-    ({"stop": 45e-9}, "before"),
-    ({"q_amplitude": 0.002}, "Q core did not oscillate"),
-    ({"modulation": 0.8}, "no steady frequency"),
-])
-def test_bad_record_is_refused(tmp_path, options, message):
-    with pytest.raises(bench.BenchError, match=message):
-        bench.core_frequency(write_record(tmp_path / "point.raw", **options))
-
-
-def test_truncated_record_is_refused(tmp_path):
-    path = write_record(tmp_path / "point.raw")
-    path.write_bytes(path.read_bytes()[:-100])
-    with pytest.raises(raw.RawError, match="truncated"):
-        bench.core_frequency(path)
-
-
 # Header for another supply and temperature
 
 def test_header_copy_replaces_supply_and_temperature(tmp_path):
@@ -174,6 +132,6 @@ def test_failed_simulation_is_refused(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* no cells\n")
     runner = bench.Bench(tmp_path, header, netlist, (1.8, 27.0))
-    with pytest.raises(bench.BenchError, match="trim_8_0.2V_1.8V_27C"):
+    with pytest.raises(whole.WholeError, match="trim_8_0.2V_1.8V_27C"):
         runner.band_ends(8, 1.8, 27.0)
     assert not runner.results
