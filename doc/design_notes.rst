@@ -154,6 +154,18 @@ source holds each sample for 40 ps instead of 10 ps, which keeps 99% of its dens
 run from 18 to 7 minutes, since every new sample is a breakpoint (start-up at slow 87.14 ns against 87.11 ns before).
 The trim bench simulates both tuning ends of each point side by side, which halves its length but not its CPU.
 
+A whole sign-off still took 58 minutes on eight cores (clean-clone CI on commit e15894c), so the records were cut
+again. The matrix is solved with KLU, which took the factor time of a 50 ns run from 12.7 to 2.1 s with the same core
+frequency to seven digits, and the run from 64 to 45 s. The trim, model and lo search runs stop at 36 ns and measure
+from 20 ns, since from the start kick the core frequency is within 0.01% of its value at 30 to 50 ns by 20 ns at
+every corner (trim runs of that CI). The lo search runs at a 20 ps step, which reads about 0.17% low against a half
+code step of 0.7%, and the chosen code is measured at 10 ps from 40 to 80 ns. Against 60 to 100 ns that window moved
+fout by 0.03%, the amplitude by 0.3% and the quadrature error by 0.01 degree (lo runs at slow and fast). Test mode
+compares 32 core cycles and four div8 periods from 20 ns. In the testmode_count bench the core is kicked 100 ns
+after en and runs 300 ns, because a kick 20 ns after en died away at slow and the core then grew from numerical noise
+only 300 ns later. After these changes, trim at tt gave code 10 with 42.56 MHz of margin (42.7 before), lo at tt
+code 9 at 2.4457 GHz and 6.01 mW, and model at slow 0.157% (0.180 before), each from ``signoff sim`` at that corner.
+
 Supply step
 -----------
 

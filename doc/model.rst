@@ -21,7 +21,8 @@ Compile the model with OpenVAF and load it in ngspice::
     .model honquad honquad_model
     n1 vdd 0 en test_en b0 b1 b2 b3 vtune outp outn div8 honquad
 
-You can also put ``osdi build/model/honquad.osdi`` into the .spiceinit of the run folder. Without parameters on the
+The sign-off configuration loads build/model/honquad.osdi into every deck through its [spice] osdi list, so
+``make check`` compiles the model before the sign-off, and the model and cosim benches use that build. Outside the sign-off you can also put ``osdi build/model/honquad.osdi`` into the .spiceinit of the run folder. Without parameters on the
 .model line the model takes its tt fit. For another corner, put the name=value pairs of model.param from the model
 bench's run folder at that corner (signoff sim ... model --corner slow) on the .model line. The same folder holds
 fit.json with the fit points, the model's and the transistors' frequencies, and the check at mid code.
@@ -102,7 +103,7 @@ The fit
 -------
 
 The model bench (benches/model.py) runs the whole circuit of the lo bench on the extracted core at ten points, two
-at a time, each a 50 ns run measured from 30 to 50 ns. Seven tuning voltages at code 0 (0.2, 0.6, 0.8, 0.9, 1.0, 1.2
+at a time, each a 36 ns run measured from 20 to 36 ns. Seven tuning voltages at code 0 (0.2, 0.6, 0.8, 0.9, 1.0, 1.2
 and 1.6 V) set the varactor's S, and code 15 at 0.2 and 1.6 V sets the bank. The fit searches v_var and w_var on a
 narrowing grid and solves c_fixed, c_lsb and c_var by least squares in relative capacitance at each grid point.
 l_tank is held, because only the product l_tank C is seen. The amplitude and the rejection are taken from the same
