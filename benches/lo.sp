@@ -18,7 +18,7 @@ save v(ti_p) v(ti_n) v(tq_p) v(tq_n) v(outp) v(outn) i(vdd) i(vstack) vdd
 let stack_quiet_ma = 0
 alterparam kick = 0
 reset
-tran 10p 3n 0 10p
+tran 10p 3.003n 0 10p
 meas tran iquiet avg i(vstack) from=1n to=3n
 let stack_quiet_ma = iquiet*1e3/2
 print stack_quiet_ma
@@ -37,7 +37,7 @@ let inverse_high = 0
 foreach try 4 12
   alterparam code = $try
   reset
-  tran 20p 36n 0 20p
+  tran 20p 36.003n 0 20p
   let tfirst = 0
   let tlast = 0
   meas tran tfirst when v(ti_p)=v(ti_n) rise=1 from=20n
@@ -67,9 +67,11 @@ end
 echo "search: chosen code $&trial"
 
 * measure at the chosen code
+* Every stop lies 3 ps off the step grid. With KLU, a stop on the grid left a last step near 1e-23 s, which failed
+* as timestep too small in two of ten samples at slow.
 alterparam code = $&trial
 reset
-tran 5p 80n 40n 10p
+tran 5p 80.003n 40n 10p
 meas tran isupply avg i(vdd) from=40n to=80n
 meas tran vsupply avg vdd from=40n to=80n
 meas tran istack avg i(vstack) from=40n to=80n

@@ -26,7 +26,7 @@ destroy all
 
 * carrier amplitude, frequency and supply power
 save v(ti_p) v(ti_n) v(outp) v(outn) v(vdd) i(vdd)
-tran 5p 80n 40n 10p
+tran 5p 80.003n 40n 10p
 linearize v(ti_p) v(ti_n) v(outp) v(outn) v(vdd) i(vdd)
 write carrier.raw v(ti_p) v(ti_n) v(outp) v(outn) v(vdd) i(vdd)
 destroy all

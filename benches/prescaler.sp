@@ -29,7 +29,7 @@ cwc clk 0 3f
 cload div8 0 15f
 
 .save v(div8) i(vdd)
-.tran 2p 110n 0 5p
+.tran 2p 110.003n 0 5p
 
 * average eight div8 periods after settling
 .meas tran tdiv trig v(div8) val={vdd/2} td=25n rise=1 targ v(div8) val={vdd/2} td=25n rise=9

@@ -20,7 +20,7 @@ save v(ti_p) v(ti_n) v(tq_p) v(tq_n) v(outp) v(outn)
 * start with Q lagging
 alterparam kick = 1
 reset
-tran 5p 160n 100n 10p
+tran 5p 160.003n 100n 10p
 linearize v(ti_p) v(ti_n) v(tq_p) v(tq_n) v(outp) v(outn)
 write rotation_lag.raw v(ti_p) v(ti_n) v(tq_p) v(tq_n) v(outp) v(outn)
 destroy all
@@ -28,7 +28,7 @@ destroy all
 * start with Q leading
 alterparam kick = -1
 reset
-tran 5p 160n 100n 10p
+tran 5p 160.003n 100n 10p
 linearize v(ti_p) v(ti_n) v(tq_p) v(tq_n) v(outp) v(outn)
 write rotation_lead.raw v(ti_p) v(ti_n) v(tq_p) v(tq_n) v(outp) v(outn)
 .endc

@@ -39,7 +39,7 @@ destroy all
 
 * quiescent stack current with en high and no noise
 save i(vstack)
-tran 10p 3n 0 10p
+tran 10p 3.003n 0 10p
 meas tran iquiet avg i(vstack) from=1n to=3n
 let stack_quiet_ma = iquiet*1e3/2
 print stack_quiet_ma
@@ -50,7 +50,7 @@ alterparam enhigh = 0
 alterparam noise = $sigma
 reset
 save v(outp) v(outn) v(ti_p) v(ti_n) v(tq_p) v(tq_n) v(en) i(vstack)
-tran 10p 300n 0 10p
+tran 10p 300.003n 0 10p
 meas tran istack avg i(vstack) from=270n to=300n
 let stack_ma = istack*1e3/2
 print stack_ma

@@ -18,7 +18,7 @@ let fnormal = 0
 * normal mode
 alterparam tmode = 0
 reset
-tran 10p 62n 0 10p
+tran 10p 62.003n 0 10p
 meas tran tn_first when v(ti_p)=v(ti_n) rise=1 from=20n
 meas tran tn_last when v(ti_p)=v(ti_n) rise=33 from=20n
 let fnormal = 32/(tn_last - tn_first)
@@ -28,7 +28,7 @@ destroy all
 * test mode
 alterparam tmode = 1
 reset
-tran 10p 62n 0 10p
+tran 10p 62.003n 0 10p
 meas tran tt_first when v(ti_p)=v(ti_n) rise=1 from=20n
 meas tran tt_last when v(ti_p)=v(ti_n) rise=33 from=20n
 let ftest = 32/(tt_last - tt_first)

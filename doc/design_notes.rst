@@ -166,6 +166,12 @@ after en and runs 300 ns, because a kick 20 ns after en died away at slow and th
 only 300 ns later. After these changes, trim at tt gave code 10 with 42.56 MHz of margin (42.7 before), lo at tt
 code 9 at 2.4457 GHz and 6.01 mW, and model at slow 0.157% (0.180 before), each from ``signoff sim`` at that corner.
 
+With KLU, two of ten lo samples at slow failed with timestep too small exactly at the stop of 80 ns, after every
+point had been written. The steps there are held at the 10 ps maximum, so the time lands a hair short of a stop on
+that grid and the last step, near 1e-23 s, does not converge with KLU, while the sparse solver took it. Every stop of
+the whole-circuit decks now lies 3 ps off its step grid (80.003 ns, for example), and all ten samples at slow then
+ran through (signoff sim of lo at slow).
+
 Supply step
 -----------
 

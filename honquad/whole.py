@@ -11,7 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 # Record and window
 # From the start kick the core frequency is within 0.03% of its value at 30 to 50 ns by 15 ns and within 0.01% by
 # 20 ns at every corner (trim runs of the extracted core), so 16 ns from 20 ns give about 19 core cycles.
-STOP = 36e-9
+# The stop lies 3 ps off the 10 ps grid, because with KLU a last step near 1e-23 s onto a stop on the grid can fail
+# as timestep too small.
+STOP = 36.003e-9
 START = 20e-9
 
 TANKS = {"I": ("v(ti_p)", "v(ti_n)"), "Q": ("v(tq_p)", "v(tq_n)")}
