@@ -43,9 +43,9 @@ shell iverilog -g2012 -Phonquad_count_probe.GATE_CYCLES=2 -o count.vvp $ROOT/rtl
 * run the one analysis
 * d_cosim stops responding once the circuit is reset for a second analysis, so the deck runs one tran. Step control
 * alone sets the time step, because the count is checked against core cycles of the same waveform; the core runs
-* about 1% slow at this step, and lo measures frequency at 10 ps.
+* about 1% slow at this step, and lo measures frequency at 10 ps. The stop lies off the 1 ns grid, as in lo.
 save v(ti_p) v(ti_n) v(div8) v(clk_ref) v(sdo) v(sdo_valid) v(done) v(gate) vdd
-tran 10p 4.3u 0 1n
+tran 10p 4.300003u 0 1n
 write testmode_count.raw v(ti_p) v(ti_n) v(div8) v(clk_ref) v(sdo) v(sdo_valid) v(done) v(gate) vdd
 .endc
 .end
