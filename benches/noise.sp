@@ -15,6 +15,9 @@ rtest tests test_en 1k
 * The noise input and the AC drive of the tank, with no transient value.
 itest ti_p ti_n dc 0 ac 1
 
+* ngspice runs no noise analysis with KLU, so this deck uses the sparse solver
+.options sparse
+
 .control
 * refer the device noise across the I tank at the biased operating point
 * This is small-signal noise at the quiescent point, not a periodic noise analysis, which ngspice lacks.

@@ -20,6 +20,9 @@ rtest tests test_en 1k
 inoise_i ti_p ti_n dc 0 ac 1 trrandom(2 {tsample} 0 {noise} 0)
 inoise_q tq_p tq_n dc 0 trrandom(2 {tsample} 0 {noise} 0)
 
+* ngspice runs no noise analysis with KLU, so this deck uses the sparse solver
+.options sparse
+
 .control
 let tsample = 40e-12
 alterparam tsample = $&tsample
