@@ -171,6 +171,8 @@ point had been written. The steps there are held at the 10 ps maximum, so the ti
 that grid and the last step, near 1e-23 s, does not converge with KLU, while the sparse solver took it. Every stop of
 the whole-circuit decks now lies 3 ps off its step grid (80.003 ns, for example), and all ten samples at slow then
 ran through (signoff sim of lo at slow).
+ngspice also runs no noise analysis with KLU, so the noise and startup decks, which refer the device noise by
+.noise, set the sparse solver again after the configuration's options.
 
 Supply step
 -----------
