@@ -7,7 +7,7 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 
 * switch the mirror supply
 * One switch opens every branch, so nothing draws current while iref is clamped and the mirror gates sit at vss.
-xsupply vsw enb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ about 10 mV drop at 230 uA, wide for the vvar boost
+xsupply vsw enb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ about 15 mV drop at 290 uA, wide for the vvar boost
 
 * clamp iref and the outputs when off
 xclamp iref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ returns the bench's 20 uA from vss, not vdd
@@ -21,7 +21,7 @@ xoffvar vvar enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xpiref iref iref vsw vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 4 units, 20 uA
 xptail vtail iref vsw vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 10 units, 50 uA for one tail unit
 xpgsw vgsw iref vsw vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 10 units, 50 uA, 1/30 of a stack
-xpvar vvar iref vsw vdd sky130_fd_pr__pfet_01v8 w=144 l=1 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ 18 units, 90 uA, three times the first multiplier so its output resistance is a third
+xpvar vvar iref vsw vdd sky130_fd_pr__pfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ 30 units, 150 uA, five times the first multiplier so its output resistance is a fifth
 xpbias vbias iref vsw vdd sky130_fd_pr__pfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 12 units, 60 uA, so the replica holds vbias through about 8 kohm
 
 * make vtail
@@ -44,14 +44,19 @@ xrepct repct vbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 nf=3 ad=0.58 as=0.58 
 
 * make vvar
 * A Vgs multiplier near the zero-temperature-coefficient density makes vvar, and the resistor ratio cancels the sheet corners.
-* Three copies of the W=1.5 L=0.6 multiplier in parallel keep its density, value and temperature coefficient.
-xvarref vvar vargate vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.6 nf=3 ad=0.87 as=0.87 pd=4.16 ps=4.16 $ three 1.5 um fingers at the smallest spread of Vgs
+* Five copies of the W=1.5 L=0.6 multiplier in parallel keep its density, value and temperature coefficient. The
+* low output resistance holds vvar while the varactor gates give back what the boost left on them.
+xvarref vvar vargate vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.6 nf=5 ad=1.305 as=1.305 pd=6.24 ps=6.24 $ five 1.5 um fingers at the smallest spread of Vgs
 xvarupper1 vvar vargate vss sky130_fd_pr__res_high_po w=0.35 l=23.8 $ 24 kohm
 xvarupper2 vvar vargate vss sky130_fd_pr__res_high_po w=0.35 l=23.8 $ 24 kohm
 xvarupper3 vvar vargate vss sky130_fd_pr__res_high_po w=0.35 l=23.8 $ 24 kohm
+xvarupper4 vvar vargate vss sky130_fd_pr__res_high_po w=0.35 l=23.8 $ 24 kohm
+xvarupper5 vvar vargate vss sky130_fd_pr__res_high_po w=0.35 l=23.8 $ 24 kohm
 xvarlower1 vargate vss vss sky130_fd_pr__res_high_po w=0.35 l=56 $ 56 kohm, about 15 uA
 xvarlower2 vargate vss vss sky130_fd_pr__res_high_po w=0.35 l=56 $ 56 kohm, about 15 uA
 xvarlower3 vargate vss vss sky130_fd_pr__res_high_po w=0.35 l=56 $ 56 kohm, about 15 uA
+xvarlower4 vargate vss vss sky130_fd_pr__res_high_po w=0.35 l=56 $ 56 kohm, about 15 uA
+xvarlower5 vargate vss vss sky130_fd_pr__res_high_po w=0.35 l=56 $ 56 kohm, about 15 uA
 
 * boost vtail, vgsw and vbias for about 15 ns after en rises
 * Short devices slaved to the mirror gate add current only while boostb is low, so the nodes slew at several times their branch current.
