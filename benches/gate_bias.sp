@@ -52,8 +52,9 @@ rdamp_i ti_p ti_n 30
 rdamp_q tq_p tq_n 30
 
 .nodeset v(vvar)=1.2
-* run long enough for vvar, which charges the four varactor-gate networks from 30 uA
-.tran 0.1n 2u
+* run long enough for vvar, which charges the four varactor-gate networks
+* the stop lies off the grid of the largest step, as in lo
+.tran 0.1n 2.000003u
 .save v(vdd) v(en) v(vtail) v(vgsw) v(vbias) v(vvar) v(xcore.xcore_i.tail) v(xcore.xcore_q.tail)
 + v(ti_p) v(ti_n) v(tq_p) v(tq_n) v(ct_i) i(vblock) i(vstack) i(vstack_i) i(vstack_q)
 

@@ -21,7 +21,8 @@ let supply = @vdd[dc]
 let rise = 50e-3
 let edge = 1e-9
 let before = 40e-9
-let after = 300e-9
+* the stop lies 3 ps off the 10 ps grid, as in lo
+let after = 300.003e-9
 let high = supply + rise
 let top = before + edge
 let stop = top + after

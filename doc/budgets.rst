@@ -51,5 +51,6 @@ names the run that set it, on the schematic.
        loads it more than the first 6.5 kohm one
    * - Gate-bias power
      - 0.25 mW
-     - 0.30 mW at tt (bench gate_bias)
-     - The replica runs at 50 uA to settle the eight switch and coupling gates in time, and vvar at 30 uA
+     - 0.59 mW at tt (bench gate_bias, commit 106943a)
+     - The replica runs at 50 uA to settle the eight switch and coupling gates in time, the vbias replica at 60 uA to
+       hold vbias against the supply, and vvar at 150 uA to settle the varactor gates within the start-up time

@@ -79,7 +79,8 @@ ns with its extracted layout (vvar_settle_ns of bench gate_bias), because the 30
 MIM and varactor by more than 1 V. The start-up row judges amplitude only, so it still passes, but the output 270 to
 300 ns after enable at code 8, 0.9 V reads 2516.6, 2444.6 and 2610.0 MHz at tt, slow and fast (bench startup), against
 2473.2, 2364.8 and 2589.9 MHz with en high from the start (bench rotation), on the same schematic cells. The fix
-belongs in gate_bias (a stronger or longer vvar boost, or more current) and is open.
+belongs in gate_bias (a stronger or longer vvar boost, or more current), which the supply step section below takes
+up.
 
 Coupling-gate resistor noise
 ----------------------------
@@ -199,6 +200,29 @@ vvar branches, or a vbias that falls slightly with vdd to cancel the ct term. Th
 The vvar multiplier is now three copies of the old one in parallel at 90 uA, with its own 135 ns boost, because the
 15 ns boost left the varactor gates charged short and vvar fell and crept back. vvar settles in 98, 149 and 162 ns at
 tt, slow and fast (bench gate_bias), where it took 508, 700 and 313 ns, so fast is still 12 ns over the start-up time.
+
+The varactor gates then overshot or undershot vvar when the boost ended, by corner, and gave the difference back
+through their 22 kohm resistors, so vvar crept to its final value from +5% at fast and -3% at slow. The multiplier now
+runs at 150 uA as five copies of the W=1.5 L=0.6 unit, which lowers its output resistance to about three fifths. vvar
+settles within 2% in 85.6, 134.9 and 97.9 ns at tt, slow and fast (bench gate_bias, commit 106943a). Start-up at slow
+reads 113.3 ns against 112.5 ns before, and the block draws 59.5 uA more at tt.
+
+With en high and a 50 mV step, the bias outputs rise as follows at slow (gate_bias with a supply step added, outside
+CI). vbias rises 5.0 mV, because its mirror device has only 0.19 V across it. vvar rises 1.6 mV, and ct 6.7 mV. The
+peak deviation about 10 ns after the step comes from a ct spike of about 6 mV, which the varactor gates take through
+their MIMs. With the vbias mirror fed from a supply that did not step (a bound, not a circuit), the peak at slow fell
+only to 1.92 MHz from 2.16, and the deviation at 20 ns to 0.75 MHz from 1.47.
+
+A MIM from vdd to vtail made the peak worse (4.3 and 5.7 MHz at 0.4 and 0.8 pF), because ct first dips and then
+rebounds by 17 to 23 mV. A MIM from vdd to vgsw, or more decoupling on vgsw, changed nothing. Mirror devices at L=2 on
+the vbias and vvar branches cut the static vbias rise to 3.2 mV, but they lowered vbias by 15 mV and slowed vbias
+settling from 159 to 213 ns, so they were not kept.
+
+The second recorded attempt doubled the vbias decoupling to 8.2 pF together with the stronger vvar multiplier. The
+peak fell to 1.857 MHz at slow and 1.790 MHz at tt (``signoff sim`` of bench supply_step, fast not run), but start-up
+at slow took 252.8 ns. The third attempt, which also doubled the vbias boost, took 181.6 ns. Neither meets the 150 ns
+start-up limit, so neither is kept, and the row stays open at 2.161 MHz at slow. A longer boost of vbias's own, as
+vvar has, is the next step that would let the larger decoupling land.
 
 Rotation spread after the new bias
 ----------------------------------
