@@ -12,6 +12,9 @@ set norefvalue
 set ngbehavior=hsa
 """
 
+# Log lines that void a run
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+
 
 class SpiceError(Exception):
     """A run that failed or wrote an error into its log."""
@@ -53,7 +56,7 @@ class Run:
         if self.process.wait() != 0:
             raise SpiceError(f"ngspice failed on {self.deck.name} with exit status {self.process.returncode},"
                              f" see {self.log}")
-        errors = [line for line in self.log.read_text().splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+        errors = [line for line in self.log.read_text().splitlines() if ERROR.search(line)]
         if errors:
             raise SpiceError(f"{self.deck.name}: {errors[0].strip()}")
         if not self.raw.is_file():
