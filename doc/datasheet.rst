@@ -127,7 +127,7 @@ capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low).
 Results
 -------
 
-Every figure comes from one clean-clone CI run (``HOME=$(mktemp -d) CI=true bash .ci/run``) on commit e15894c.
+Every figure comes from one clean-clone CI run (``HOME=$(mktemp -d) CI=true bash .ci/run``) on commit fe5ec49.
 "Extracted" means the drawn core as Magic extracts it (capacitance only), with the gate bias, the clock buffers and
 the divider as schematics with estimated wire loads. "Schematic" means a bench of the buffer and divider alone,
 driven from a 300 ohm sine. "Model" means the Verilog-A model fitted on the extracted core at that corner, and
@@ -145,56 +145,56 @@ driven from a 300 ohm sine. "Model" means the Verilog-A model fitted on the extr
      - Simulated on
    * - Output frequency at 0.9 V, chosen code
      - 2.400 to 2.4835 GHz at tt
-     - 2.4474 GHz (code 9)
+     - 2.4465 GHz (code 9)
      - 
      - 
      - extracted (bench lo)
    * - Band coverage margin of the trimmed code
      - at least 0 MHz
-     - 42.7 MHz (code 10)
+     - 42.6 MHz (code 10)
      - 37.5 MHz (code 7)
-     - 42.8 MHz (code 14)
+     - 42.7 MHz (code 14)
      - extracted (bench trim)
    * - Coverage of the code trimmed at 27 C, 1.8 V and held
      - at least 0 MHz
-     - 40.6 MHz (code 10)
-     - 33.8 MHz (code 7)
-     - 42.6 MHz (code 14)
+     - 40.4 MHz (code 10)
+     - 33.7 MHz (code 7)
+     - 42.5 MHz (code 14)
      - extracted (bench trim)
    * - Output over I core frequency
      - 1.999 to 2.001
-     - 2.0000
-     - 2.0000
-     - 2.0000
+     - 1.9999
+     - 1.9999
+     - 1.9999
      - extracted (bench lo)
    * - Output amplitude, differential peak
      - at least 150 mV
-     - 663 mV
-     - 671 mV
-     - 581 mV
+     - 660 mV
+     - 639 mV
+     - 578 mV
      - extracted (bench lo)
    * - Drawn core alone: output amplitude
      - at least 150 mV
-     - 673 mV
-     - 695 mV
-     - 701 mV
+     - 675 mV
+     - 696 mV
+     - 702 mV
      - extracted (bench core)
    * - Fundamental rejection, worst of 10 samples
      - at least 20 dB
-     - 45.4 dB
-     - 43.5 dB
-     - 45.2 dB
+     - 48.8 dB
+     - 46.7 dB
+     - 48.4 dB
      - extracted (bench lo, mismatch)
    * - Quadrature error, worst of 10 samples
      - at most 5 deg
-     - 3.36 deg
-     - 3.85 deg
-     - 3.04 deg
+     - 2.83 deg
+     - 3.16 deg
+     - 2.71 deg
      - extracted (bench lo, mismatch)
    * - Start-up to 90% amplitude
      - at most 150 ns at slow
      - 
-     - 112.5 ns
+     - 113.3 ns
      - 
      - extracted (bench startup)
    * - Prescaler ratio at 1.0 and 1.35 GHz
@@ -211,15 +211,15 @@ driven from a 300 ohm sine. "Model" means the Verilog-A model fitted on the extr
      - schematic (bench prescaler)
    * - Supply power, normal mode
      - at most 6.5 mW at tt
-     - 6.01 mW
+     - 6.12 mW
      - 
      - 
      - extracted (bench lo)
    * - Model against the extracted core at code 8, 0.9 V
      - at most 1%
-     - 0.091%
-     - 0.180%
-     - 0.332%
+     - 0.121%
+     - 0.154%
+     - 0.353%
      - model (bench model)
    * - Decoded count around the model, 16-cycle gate
      - at most 2 counts at tt
@@ -229,9 +229,9 @@ driven from a 300 ohm sine. "Model" means the Verilog-A model fitted on the extr
      - model and RTL (bench cosim)
    * - Decoded count on the whole circuit, 2-cycle gate
      - at most 1 count
-     - 0.02 counts
+     - 0.01 counts
      - 0.06 counts
-     - 0.20 counts
+     - 0.19 counts
      - extracted and RTL (bench testmode_count)
    * - Failed checks of the logic testbench
      - 0
@@ -277,9 +277,9 @@ driven from a 300 ohm sine. "Model" means the Verilog-A model fitted on the extr
      - routed (bench flow)
    * - Phase noise at 1 MHz, estimate from .noise (stretch)
      - at most -105 dBc/Hz
-     - -105.2
-     - -106.8
-     - -104.9
+     - -105.29
+     - -106.90
+     - -104.99
      - extracted (bench noise)
    * - FOM, estimate (stretch)
      - at most -166 dBc/Hz
@@ -289,27 +289,27 @@ driven from a 300 ohm sine. "Model" means the Verilog-A model fitted on the extr
      - extracted (bench noise)
    * - Output spread between the two starts, same rotation
      - at most 1 MHz
-     - 0.56 MHz
-     - 0.46 MHz
-     - 0.42 MHz
+     - 0.53 MHz
+     - 0.44 MHz
+     - 0.40 MHz
      - extracted (bench rotation)
    * - Test mode: core over div8, worst of codes 0, 8 and 15
      - 7.99 to 8.01
-     - 8.0009
      - 8.0011
-     - 8.0008
+     - 8.0005
+     - 8.0010
      - extracted (bench testmode)
    * - Test mode: pull of the core frequency
      - at most 0.1%
-     - 0.030%
-     - 0.017%
-     - 0.040%
+     - 0.027%
+     - 0.015%
+     - 0.039%
      - extracted (bench testmode)
    * - Stack current rise when oscillating
      - at most 10%
-     - 1.8%
-     - 3.1%
-     - 1.3%
+     - 1.9%
+     - 3.3%
+     - 1.4%
      - extracted (bench lo)
    * - Tail headroom of the quiescent stack
      - at least 0.15 V
@@ -325,15 +325,15 @@ driven from a 300 ohm sine. "Model" means the Verilog-A model fitted on the extr
      - schematic (bench buffer_load)
    * - Peak output deviation after a 50 mV, 1 ns supply step
      - at most 2 MHz
-     - 1.95 MHz
-     - 2.16 MHz
-     - 1.68 MHz
+     - 1.99 MHz
+     - 2.17 MHz
+     - 1.69 MHz
      - extracted (bench supply_step)
    * - Static supply pushing at code 9, 0.9 V
      - none
-     - -8.5 MHz/V
-     - -9.3 MHz/V
-     - -7.0 MHz/V
+     - -7.9 MHz/V
+     - -8.6 MHz/V
+     - -6.5 MHz/V
      - extracted (bench supply_step)
 
 The supply-step deviation misses its 2 MHz at slow, and the stretch rows (phase noise and FOM) miss where the table
@@ -384,7 +384,7 @@ tanks' DC level is set against vss and not against the supply. A supply step sti
 doublers' drains and the bias mirrors. The plot shows the output frequency after a 50 mV step on a 1 ns edge, against
 the same run without the step, at code 9 and 0.9 V. The static pushing is the settled change over the step.
 
-The static pushing is -8.5, -9.3 and -7.0 MHz/V at tt, slow and fast (bench supply_step). The peak deviation within
+The static pushing is -7.9, -8.6 and -6.5 MHz/V at tt, slow and fast (bench supply_step). The peak deviation within
 300 ns of the step is in the results table.
 
 Test mode and trim

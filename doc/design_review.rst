@@ -120,7 +120,7 @@ signoff/pending.
      - vbias comes from a replica of the doubler on a replica of ct, fed from iref, so the tank's DC level is set
        against vss (doc/design_notes.rst, supply step).
      - Row supply_step_deviation on bench supply_step at tt, slow and fast, against a run without the step: met at
-       tt and fast, 2.16 MHz at slow against 2 MHz, listed in signoff/pending.
+       tt and fast, 2.17 MHz at slow against 2 MHz after three recorded attempts, listed in signoff/pending.
    * - R3-4
      - The core reaches 1.563 GHz at fast, code 0, 1.6 V tuning, above the 1.45 GHz at which the divider was shown to
        work, and the trim tool refused healthy counts such as 19,021 at tt, code 0, 1.6 V.

@@ -81,7 +81,8 @@ Parameters
 ----------
 
 The defaults are the tt fit of the model bench on the extracted core (``signoff sim`` of the bench model at
-``--corner tt --samples 0``). The slow and fast fits come from the same bench at those corners.
+``--corner tt --samples 0`` on commit 658c78a). The slow and fast fits come from the same bench at those corners. The
+fits of the CI run in the table below differ from these by under 0.4% in each capacitance and by under 7 mV in v_var.
 
 =================  ====  ===========  ===========  ===========  ===============================================
 Parameter          Unit  tt, default  slow         fast         Meaning
@@ -118,14 +119,13 @@ always fitted from the sweep.
 ======  =================  ===================  ===============  =====================  ==============
 Corner  Fit residual, rms  Fit residual, worst  Model at code 8  Transistors at code 8  freq_error_pct
 ======  =================  ===================  ===============  =====================  ==============
-tt      0.119%             0.172%               2480.4 MHz       2478.2 MHz             0.091%
-slow    0.093%             0.143%               2383.8 MHz       2388.1 MHz             0.180%
-fast    0.124%             0.200%               2582.4 MHz       2573.8 MHz             0.332%
+tt      0.124%             0.171%               2479.2 MHz       2476.2 MHz             0.121%
+slow    0.099%             0.145%               2383.1 MHz       2386.8 MHz             0.154%
+fast    0.131%             0.198%               2581.1 MHz       2572.0 MHz             0.353%
 ======  =================  ===================  ===============  =====================  ==============
 
-The code 8 columns are at 0.9 V. Each row comes from the bench model in the clean-clone CI run on commit e15894c (the
-circuit with the replica vbias), and ``signoff sim`` of the bench at tt with ``--samples 0`` on the same circuit gave
-the same tt row.
+The code 8 columns are at 0.9 V. Each row comes from the bench model in the clean-clone CI run on commit fe5ec49,
+with records of 36 ns measured from 20 ns.
 
 Long records
 ------------

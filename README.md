@@ -53,7 +53,7 @@ logic, and doc/model.rst the Verilog-A model.
 ## Results
 
 The figures come from one clean-clone CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`, which runs `make check`) on
-commit e15894c, 2026-12-23, at the kit's corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, res and cap high; fast:
+commit fe5ec49, 2026-12-23, at the kit's corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, res and cap high; fast:
 ff, 1.98 V, 85 C, res and cap low). Every transistor row simulates the extracted drawn core (capacitance only) with
 the gate bias, the clock buffers and the divider as schematics with estimated wire loads. signoff labels such rows
 "met on the schematic", because those blocks have no layout. The model rows run the Verilog-A model fitted on the
@@ -61,21 +61,21 @@ extracted core, and the logic rows run the RTL and its routed netlist.
 
 | Figure | Limit | tt | slow | fast | Simulated on | Bench |
 |---|---|---|---|---|---|---|
-| Output frequency at 0.9 V, chosen code | 2.400 to 2.4835 GHz at tt | 2.4474 GHz (code 9) |  |  | extracted | lo |
-| Band coverage margin of the trimmed code | at least 0 MHz | 42.7 MHz (code 10) | 37.5 MHz (code 7) | 42.8 MHz (code 14) | extracted | trim |
-| Coverage of the code trimmed at 27 C, 1.8 V and held | at least 0 MHz | 40.6 MHz (code 10) | 33.8 MHz (code 7) | 42.6 MHz (code 14) | extracted | trim |
-| Output over I core frequency | 1.999 to 2.001 | 2.0000 | 2.0000 | 2.0000 | extracted | lo |
-| Output amplitude, differential peak | at least 150 mV | 663 mV | 671 mV | 581 mV | extracted | lo |
-| Drawn core alone: output amplitude | at least 150 mV | 673 mV | 695 mV | 701 mV | extracted | core |
-| Fundamental rejection, worst of 10 samples | at least 20 dB | 45.4 dB | 43.5 dB | 45.2 dB | extracted | lo, mismatch |
-| Quadrature error, worst of 10 samples | at most 5 deg | 3.36 deg | 3.85 deg | 3.04 deg | extracted | lo, mismatch |
-| Start-up to 90% amplitude | at most 150 ns at slow |  | 112.5 ns |  | extracted | startup |
+| Output frequency at 0.9 V, chosen code | 2.400 to 2.4835 GHz at tt | 2.4465 GHz (code 9) |  |  | extracted | lo |
+| Band coverage margin of the trimmed code | at least 0 MHz | 42.6 MHz (code 10) | 37.5 MHz (code 7) | 42.7 MHz (code 14) | extracted | trim |
+| Coverage of the code trimmed at 27 C, 1.8 V and held | at least 0 MHz | 40.4 MHz (code 10) | 33.7 MHz (code 7) | 42.5 MHz (code 14) | extracted | trim |
+| Output over I core frequency | 1.999 to 2.001 | 1.9999 | 1.9999 | 1.9999 | extracted | lo |
+| Output amplitude, differential peak | at least 150 mV | 660 mV | 639 mV | 578 mV | extracted | lo |
+| Drawn core alone: output amplitude | at least 150 mV | 675 mV | 696 mV | 702 mV | extracted | core |
+| Fundamental rejection, worst of 10 samples | at least 20 dB | 48.8 dB | 46.7 dB | 48.4 dB | extracted | lo, mismatch |
+| Quadrature error, worst of 10 samples | at most 5 deg | 2.83 deg | 3.16 deg | 2.71 deg | extracted | lo, mismatch |
+| Start-up to 90% amplitude | at most 150 ns at slow |  | 113.3 ns |  | extracted | startup |
 | Prescaler ratio at 1.0 and 1.35 GHz | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | schematic | prescaler |
 | Prescaler ratio at 1.6 GHz | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | schematic | prescaler |
-| Supply power, normal mode | at most 6.5 mW at tt | 6.01 mW |  |  | extracted | lo |
-| Model against the extracted core at code 8, 0.9 V | at most 1% | 0.091% | 0.180% | 0.332% | model | model |
+| Supply power, normal mode | at most 6.5 mW at tt | 6.12 mW |  |  | extracted | lo |
+| Model against the extracted core at code 8, 0.9 V | at most 1% | 0.121% | 0.154% | 0.353% | model | model |
 | Decoded count around the model, 16-cycle gate | at most 2 counts at tt | 0.035 counts |  |  | model and RTL | cosim |
-| Decoded count on the whole circuit, 2-cycle gate | at most 1 count | 0.02 counts | 0.06 counts | 0.20 counts | extracted and RTL | testmode_count |
+| Decoded count on the whole circuit, 2-cycle gate | at most 1 count | 0.01 counts | 0.06 counts | 0.19 counts | extracted and RTL | testmode_count |
 | Failed checks of the logic testbench | 0 | 0 |  |  | RTL | logic |
 | Outputs unknown after reset | 0 | 0 |  |  | RTL | logic |
 | Setup slack, slow Liberty corner | at least 0 ns | 1.398 ns |  |  | routed | flow |
@@ -83,16 +83,16 @@ extracted core, and the logic rows run the RTL and its routed netlist.
 | Setup slack, fast Liberty corner | at least 0 ns | 3.921 ns |  |  | routed | flow |
 | Hold slack, fast Liberty corner | at least 0 ns | 0.126 ns |  |  | routed | flow |
 | Routing and DRC violations of the logic | 0 | 0 |  |  | routed | flow |
-| Phase noise at 1 MHz, estimate from .noise (stretch) | at most -105 dBc/Hz | -105.2 | -106.8 | -104.9 | extracted | noise |
+| Phase noise at 1 MHz, estimate from .noise (stretch) | at most -105 dBc/Hz | -105.29 | -106.90 | -104.99 | extracted | noise |
 | FOM, estimate (stretch) | at most -166 dBc/Hz | -165.2 | -167.2 | -164.6 | extracted | noise |
-| Output spread between the two starts, same rotation | at most 1 MHz | 0.56 MHz | 0.46 MHz | 0.42 MHz | extracted | rotation |
-| Test mode: core over div8, worst of codes 0, 8 and 15 | 7.99 to 8.01 | 8.0009 | 8.0011 | 8.0008 | extracted | testmode |
-| Test mode: pull of the core frequency | at most 0.1% | 0.030% | 0.017% | 0.040% | extracted | testmode |
-| Stack current rise when oscillating | at most 10% | 1.8% | 3.1% | 1.3% | extracted | lo |
+| Output spread between the two starts, same rotation | at most 1 MHz | 0.53 MHz | 0.44 MHz | 0.40 MHz | extracted | rotation |
+| Test mode: core over div8, worst of codes 0, 8 and 15 | 7.99 to 8.01 | 8.0011 | 8.0005 | 8.0010 | extracted | testmode |
+| Test mode: pull of the core frequency | at most 0.1% | 0.027% | 0.015% | 0.039% | extracted | testmode |
+| Stack current rise when oscillating | at most 10% | 1.9% | 3.3% | 1.4% | extracted | lo |
 | Tail headroom of the quiescent stack | at least 0.15 V | 0.219 V | 0.163 V | 0.269 V | extracted | gate_bias |
 | Tank load change between modes, each side | at most 6 fF | 2.34 fF | 1.73 fF | 2.99 fF | schematic | buffer_load |
-| Peak output deviation after a 50 mV, 1 ns supply step | at most 2 MHz | 1.95 MHz | 2.16 MHz | 1.68 MHz | extracted | supply_step |
-| Static supply pushing at code 9, 0.9 V | none | -8.5 MHz/V | -9.3 MHz/V | -7.0 MHz/V | extracted | supply_step |
+| Peak output deviation after a 50 mV, 1 ns supply step | at most 2 MHz | 1.99 MHz | 2.17 MHz | 1.69 MHz | extracted | supply_step |
+| Static supply pushing at code 9, 0.9 V | none | -7.9 MHz/V | -8.6 MHz/V | -6.5 MHz/V | extracted | supply_step |
 
 The drawn core's row comes from signoff/honquad_core.toml in the same run, which ends SIGNOFF OPEN on one tool row
 (Magic's licon.16 on the varactor gates). An empty cell means the row is judged only at the corner shown. The
