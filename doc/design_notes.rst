@@ -175,6 +175,10 @@ ran through (signoff sim of lo at slow).
 ngspice also runs no noise analysis with KLU, so the noise and startup decks, which refer the device noise by
 .noise, set the sparse solver again after the configuration's options.
 
+With these changes and the supply-step and count rows placed first among the project's rows, so that their long runs
+start early, a clean-clone CI run took 32.8 minutes on commit fe5ec49 and 29.0 minutes on commit 7bbb8e7, against 58
+before, on eight cores. Both runs gave the same figures in every row.
+
 Supply step
 -----------
 
