@@ -11,14 +11,18 @@ JOBS ?= 4
 all: check
 
 # run the known-answer tests, then the whole sign-off of the drawn core and of the whole circuit, then print what is
-# open; both configurations run even when the first fails, so that every failure is printed
+# open; the two sign-offs run side by side, the core's into build/signoff_core.log, which is printed after the whole
+# circuit's, and either one's failure fails the target
 check: test signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout model
-	status=0; signoff run $(CORE_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
+	mkdir -p build
+	status=0; signoff run $(CORE_CONFIG) > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) || status=1; wait $$core || status=1; \
+	echo "Sign-off of the drawn core (signoff run $(CORE_CONFIG)):"; cat build/signoff_core.log; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

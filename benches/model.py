@@ -22,7 +22,9 @@ FIT_POINTS = tuple((SWEEP_CODE, vtune) for vtune in SWEEP_VTUNES) + BANK_POINTS
 CHECK_POINT = (8, 0.9)
 
 # Transistor runs side by side, each on one thread
-PARALLEL_RUNS = 2
+# Four at a time put the ten runs in three rounds; in the sign-off's planted-fault run the three corners' model benches
+# then fill the machine's eight cores, where two at a time left two cores idle for five rounds.
+PARALLEL_RUNS = 4
 
 # The model's output and its div8 must agree to this fraction, or the model's circle is not running at f/8
 DIVIDER_TOLERANCE = 1e-4

@@ -15,7 +15,8 @@ rtest tests test_en 1k
 * The noise input and the AC drive of the tank, with no transient value.
 itest ti_p ti_n dc 0 ac 1
 
-* ngspice runs no noise analysis with KLU, so this deck uses the sparse solver
+* ngspice runs no noise analysis with KLU, so this deck is read with the sparse solver; the transient sets KLU again
+* after a reset, which reads the deck's options anew, and the AC analysis after the next reset runs sparse
 .options sparse
 
 .control
@@ -28,6 +29,8 @@ write noise.raw all
 destroy all
 
 * carrier amplitude, frequency and supply power
+reset
+option klu
 save v(ti_p) v(ti_n) v(outp) v(outn) v(vdd) i(vdd)
 tran 5p 80.003n 40n 10p
 linearize v(ti_p) v(ti_n) v(outp) v(outn) v(vdd) i(vdd)

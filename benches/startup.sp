@@ -20,7 +20,8 @@ rtest tests test_en 1k
 inoise_i ti_p ti_n dc 0 ac 1 trrandom(2 {tsample} 0 {noise} 0)
 inoise_q tq_p tq_n dc 0 trrandom(2 {tsample} 0 {noise} 0)
 
-* ngspice runs no noise analysis with KLU, so this deck uses the sparse solver
+* ngspice runs no noise analysis with KLU, so this deck is read with the sparse solver; the transient runs set KLU
+* again after their reset, which reads the deck's options anew
 .options sparse
 
 .control
@@ -52,6 +53,7 @@ destroy all
 alterparam enhigh = 0
 alterparam noise = $sigma
 reset
+option klu
 save v(outp) v(outn) v(ti_p) v(ti_n) v(tq_p) v(tq_n) v(en) i(vstack)
 tran 10p 300.003n 0 10p
 meas tran istack avg i(vstack) from=270n to=300n

@@ -90,5 +90,5 @@ xswitchvar vvar boostvarb boostvar vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.
 * decouple the outputs
 xdecgsw vgsw vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, holds vgsw against the switch gates' RF
 xdecbias vbias vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, holds vbias against the doubler gates' RF and slows what a supply step leaves on it
-xdecvar vvar vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, against the varactor gates' RF and a supply step
+xdecvar vvar vss sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF, against the varactor gates' RF, and halves the step that the mirror's drain junction and overlap pass from a supply step
 .ends gate_bias

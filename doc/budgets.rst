@@ -14,14 +14,14 @@ names the run that set it, on the schematic.
    * - Switch and coupling gate bias
      - gates on the tank, DC through the coil
      - AC-coupled through 0.39 pF MIM, held at vgsw (about 1.1 V) through 20 kohm
-     - The stack needs a doubler gate above the supply otherwise (doc/design_notes.rst, stack headroom)
+     - The stack needs a doubler gate above the supply otherwise (Design failures, Stack headroom)
    * - Doubler gate level
      - vbias of about 1.35 V from a replica
      - From a replica of the doubler on a replica of ct, fed from iref (1.484, 1.417 and 1.534 V at tt, slow and
        fast, bench gate_bias on commit 658c78a)
      - The tank's DC level is vbias less the doubler's Vgs (ct 0.729, 0.595 and 0.845 V), so a doubler gate near the
        rail leaves the tail and the switch pair their headroom. It was 0.915 of the supply, which let a supply step
-       move the output by 10.7 MHz (doc/design_notes.rst, supply step)
+       move the output by 10.7 MHz (Design failures, Supply step)
    * - Doubler body
      - substrate
      - ct, in an isolated p-well
@@ -33,7 +33,7 @@ names the run that set it, on the schematic.
    * - Second-harmonic return
      - bypass at the tail or at ct
      - 3.1 pF MIM at ct, none at the tail
-     - A tail capacitor made the cores squeg (doc/design_notes.rst)
+     - A tail capacitor made the cores squeg (Design failures)
    * - Varactor
      - about 250 um^2 a side
      - 100 um^2 a side (w=10 l=0.5, 20 fingers) behind 2.03 pF of MIM (two 25 x 20 um units, from the kit's model
@@ -43,7 +43,7 @@ names the run that set it, on the schematic.
      - 0.6 pF a side
      - two crossed halves of 13.2 x 13.2 um between the tank nodes (0.70 pF differential at tt)
      - Sets code 9 nearest mid band at tt, 0.9 V on the extracted core, whose wiring and MIM plate overlap add about
-       0.4 pF a side (doc/design_notes.rst)
+       0.4 pF a side (Design failures)
    * - Core amplitude
      - 0.4 V differential peak
      - 0.475 V at tt and 0.470 V at fast (lo on the extracted core)

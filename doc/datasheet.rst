@@ -346,8 +346,8 @@ Tuning
 
 Each band code covers 6 to 10% of its frequency over the tuning range, and neighbouring codes lie 30 to 45 MHz apart
 at the output (closer at the high codes), so the band lies inside the range of some code at every corner. The curves are the Verilog-A model fitted
-at each corner, and the crosses are the extracted core's own points of each fit. doc/trim_table.rst lists the model's
-output over all codes at 0.2, 0.9 and 1.6 V, and doc/tuning.rst the transistors' curves at codes 0, 8 and 15.
+at each corner, and the crosses are the extracted core's own points of each fit. The trim table lists the model's
+output over all codes at 0.2, 0.9 and 1.6 V, and Tuning curves the transistors' curves at codes 0, 8 and 15.
 
 Output
 ------

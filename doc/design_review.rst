@@ -21,21 +21,21 @@ signoff/pending.
      - serious
      - Each coupling gate is driven through a MIM, a 2 kohm res_high_po and a 4.5 x 4.5 um MIM to vss on the gate,
        which lag the other tank by about 44 degrees, so one rotation (Q lagging I) is the only stable mode. A 2 kohm
-       resistor without the gate MIM let both modes live (doc/design_notes.rst).
+       resistor without the gate MIM let both modes live (Design failures).
      - Rows rotation_unique and rotation_frequency on bench rotation at tt, slow and fast (both starts settle with Q
        lagging, 0.45, 0.40 and 0.33 MHz apart). lo and startup print the rotation in every run.
    * - DR-2
      - The varactor tuned only below 0.7 V with its gate on the tank.
      - serious
      - Each varactor gate is coupled through 2.03 pF of MIM and held at vvar (about 1.2 V) through 22 kohm.
-     - ``make tuning`` at tt, slow and fast, recorded in doc/tuning.rst; rows output_frequency_typical and
+     - ``make tuning`` at tt, slow and fast, recorded in Tuning curves; rows output_frequency_typical and
        band_coverage.
    * - DR-3
      - Nothing held the stack current while the core oscillates.
      - serious
      - A 30-unit tail under each core is mirrored from iref, and the doubler's second harmonic returns through 3.1 pF at ct. The plan's stack did not fit under the supply, so the
        switch gates are AC-coupled and biased from a replica (vgsw), and the doubler gates sit about 0.15 V under the
-       rail (doc/design_notes.rst).
+       rail (Design failures).
      - Row stack_current_rise (lo prints stack_quiet_ma and stack_ma at every corner) and row tail_headroom on bench
        gate_bias, which biases the real core.
    * - DR-4
@@ -102,7 +102,7 @@ signoff/pending.
        resistors gave 61.5% of the noise power, so the estimate read -103.2 dBc/Hz at tt (stretch limit -105).
      - serious for the stretch row
      - The coupling resistor is 2 kohm with a 4.5 x 4.5 um MIM on the gate for the same lag, and the band was
-       re-centred with the centring MIMs (doc/design_notes.rst, coupling-gate resistor noise).
+       re-centred with the centring MIMs (Design failures, Coupling-gate resistor noise).
      - Rows phase_noise and fom on bench noise at tt, slow and fast, which also lists the contributions at the carrier
        by device; rows rotation_unique and rotation_frequency at every corner.
    * - R3-2
@@ -118,7 +118,7 @@ signoff/pending.
        varactor gates, the output by -10.7 MHz after 21 ns at tt, about 300 degrees of output phase in all.
      - serious
      - vbias comes from a replica of the doubler on a replica of ct, fed from iref, so the tank's DC level is set
-       against vss (doc/design_notes.rst, supply step).
+       against vss (Design failures, Supply step).
      - Row supply_step_deviation on bench supply_step at tt, slow and fast, against a run without the step: met at
        tt and fast, 2.17 MHz at slow against 2 MHz after three recorded attempts, listed in signoff/pending.
    * - R3-4
@@ -128,7 +128,7 @@ signoff/pending.
      - The divider is shown at 1.6 GHz, and the trim tool accepts counts up to a 1600 MHz core (20,480 counts over
        1024 cycles). div8 is timed at 5.0 ns (195 MHz), and the logic's testbench counts up to 195.4 MHz.
      - Row prescaler_division_highest at 1.6 GHz at every corner, and the prescaler at 1.6 GHz at ff, 1.62 V, 85 C and
-       at sf and fs in doc/crossings.rst (``make crossings``); tests/test_trim.py with 19,021 counts; rows
+       at sf and fs in Corner crossings (``make crossings``); tests/test_trim.py with 19,021 counts; rows
        logic_setup_slack_slow and logic_setup_slack_fast on bench flow with div8 at 5.0 ns.
    * - R3-5
      - The kit's LVS setup adds parallel cap_var_lvt fingers by w and knows no vm, so ``w=10 l=0.5 vm=20`` could not

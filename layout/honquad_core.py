@@ -268,6 +268,7 @@ CHANNEL = 3.2
 ROW3 = 11.0
 STRAP_Y = 42.5
 RES_BOTTOM = 1.22
+VARACTOR_RES = 10.5
 BANK_RES = 40.0
 # bit: (switch fingers, channel group top, pull-up x, gate line x, inverter gate x, bn line y)
 BITS = {
@@ -475,7 +476,8 @@ GATE_Y = 3.5
 RETURN_CAP = 28.0
 RETURN_X = 2.5
 RETURN_Y = 19.0
-BIAS_RES = 21.0
+BIAS_RES = 5.25
+BIAS_SLOT = 21.0
 # finger order: dummies at both ends, a and b interleaved about the centre
 PAIR = ["dummy", "a", "b", "b", "a", "a", "b", "b", "a", "dummy"]
 
@@ -542,9 +544,13 @@ def doubler_half(draw, gate_y):
     draw.rect(MET4, -GATE_X - 0.4, gate_y - 0.5, -4.0, gate_y + 0.5)
 
     # lay the bias resistor under the strap
-    with draw.placed(db.DTrans(db.DTrans.R90, db.DVector(-0.68, 0.9))):
+    # It sits at the gate end of its 21 um slot, and a met1 strip brings its vbias end in to the vbias line.
+    shift = BIAS_SLOT - BIAS_RES
+    with draw.placed(db.DTrans(db.DTrans.R90, db.DVector(-0.68 - shift, 0.9))):
         res_high_po(draw, 0, 0, BIAS_RES)
-    outer = -0.68 - BIAS_RES - 4.16
+    if shift > 0:
+        draw.rect(MET1, -0.68 - shift - 1.0, 0.95, -0.7, 1.2)
+    outer = -0.68 - BIAS_SLOT - 4.16
     draw.rect(MET4, -22.7, 4.0, -GATE_X - GATE_CAP + 0.4, 5.0)
     draw.via(-22.5, 4.5, 2, 4)
     draw.rect(MET2, -22.65, 0.92, -22.35, 4.5)
@@ -766,8 +772,15 @@ def draw_qvco_core(layout):
     draw.via_stack(54.3, 25.95, 54.85, 26.45, 2, 4)
 
     # place the bias resistors rv_p, rx_n, rb_n, rb_p, rx_p and rv_n
+    # The varactor-gate resistors are half as long and stand at the top of the row, so their gate ends stay where the
+    # long ones' are; a met1 strip takes their vvar ends down to the bus.
     order = ["gv_p", "gsw_n", "xc_n", "xc_p", "gsw_p", "gv_n"]
-    heads = [res_high_po(draw, 30.0 + index, 1.2, 21.0) for index in range(6)]
+    heads = []
+    for index, net in enumerate(order):
+        body = VARACTOR_RES if net.startswith("gv") else 21.0
+        heads.append(res_high_po(draw, 30.0 + index, 1.2 + 21.0 - body, body))
+        if body < 21.0:
+            draw.rect(MET1, 30.05 + index, 1.23, 30.3 + index, heads[-1][0][3])
     draw.rect(RPM, 29.54, 1.0, 35.81, 26.4)
     for index, net in enumerate(order):
         x = 30.175 + index
