@@ -77,7 +77,7 @@ datasheet-plots:
 tuning:
 	signoff sim $(CONFIG) tuning --corner $(CORNERS) --at code=0,8,15 \
 		--at vtune=0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.3,1.4,1.5,1.6 --out build/tuning -j $(JOBS)
-	$(PYTHON) benches/tuning_table.py build/tuning > doc/tuning.rst
+	$(PYTHON) benches/tuning_table.py build/tuning $$(git rev-parse --short HEAD) > doc/tuning.rst
 
 # run the shortest bench of each block once at the crossings of the corners, outside CI, and record them in
 # doc/crossings.rst; use -j 2 at most

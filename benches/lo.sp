@@ -28,6 +28,7 @@ alterparam kick = 1
 * search the code nearest mid band at the tuning midpoint
 * From the start kick the core frequency is within 0.01% of its value at 30 to 50 ns by 20 ns, and a 20 ps step
 * reads it about 0.17% low, both far inside half a code step of about 0.7%. The chosen code is measured at 10 ps.
+* Ten core cycles from 20 ns end before 31 ns at the slowest search code (code 12 at slow, about 1.13 GHz).
 * Each set bit adds its share of the bank, so 1/f^2 runs straight in the code and two codes place the target
 * between them. A failed meas keeps the value that its vector held, so each pair is zeroed in the new plot first
 * and a missing crossing ends the run rather than letting the search go on with a stale frequency.
@@ -37,16 +38,16 @@ let inverse_high = 0
 foreach try 4 12
   alterparam code = $try
   reset
-  tran 20p 36.003n 0 20p
+  tran 20p 31.003n 0 20p
   let tfirst = 0
   let tlast = 0
   meas tran tfirst when v(ti_p)=v(ti_n) rise=1 from=20n
-  meas tran tlast when v(ti_p)=v(ti_n) rise=16 from=20n
+  meas tran tlast when v(ti_p)=v(ti_n) rise=11 from=20n
   if tfirst <= 0 or tlast <= tfirst
-    echo "lo: error: no 15 core cycles after 20 ns at code $try, so the search stops"
+    echo "lo: error: no 10 core cycles after 20 ns at code $try, so the search stops"
     quit 1
   end
-  let fcore = 15/(tlast - tfirst)
+  let fcore = 10/(tlast - tfirst)
   echo "search: code $try core $&fcore Hz"
   if $try = 4
     let inverse_low = 1/fcore^2
@@ -69,12 +70,15 @@ echo "search: chosen code $&trial"
 * measure at the chosen code
 * Every stop lies 3 ps off the step grid. With KLU, a stop on the grid left a last step near 1e-23 s, which failed
 * as timestep too small in two of ten samples at slow.
+* The record is 30 to 60 ns. vvar still creeps there, so against 40 to 80 ns it reads fout 0.07% low at tt and 0.10%
+* low at slow, the amplitude 0.8% low at tt, and the quadrature error within 0.01 degree (lo runs of a clean-clone CI
+* on commit b54d281, rerun with the shorter record).
 alterparam code = $&trial
 reset
-tran 5p 80.003n 40n 10p
-meas tran isupply avg i(vdd) from=40n to=80n
-meas tran vsupply avg vdd from=40n to=80n
-meas tran istack avg i(vstack) from=40n to=80n
+tran 5p 60.003n 30n 10p
+meas tran isupply avg i(vdd) from=30n to=60n
+meas tran vsupply avg vdd from=30n to=60n
+meas tran istack avg i(vstack) from=30n to=60n
 let power_mw = -isupply*vsupply*1e3
 let stack_ma = istack*1e3/2
 let code = trial

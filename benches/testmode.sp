@@ -18,7 +18,9 @@ let fnormal = 0
 * normal mode
 alterparam tmode = 0
 reset
-tran 10p 62.003n 0 10p
+* 32 core cycles from 20 ns ended at 50.1 ns at the slowest core here (code 15 at slow, clean-clone CI on commit
+* 0a3432b), and the normal run needs no div8 edges, so it stops 8 ns before the test-mode run
+tran 10p 54.003n 0 10p
 meas tran tn_first when v(ti_p)=v(ti_n) rise=1 from=20n
 meas tran tn_last when v(ti_p)=v(ti_n) rise=33 from=20n
 let fnormal = 32/(tn_last - tn_first)

@@ -75,7 +75,7 @@ xswitchgsw vgsw boostb boostgsw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 a
 xswitchbias vbias boostb boostbias vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches its source device
 
 * boost vvar for longer after en rises
-* The four varactor-gate networks charge through 22 kohm with a time constant near 50 ns, so vvar needs a longer
+* The four varactor-gate networks charge through 11 kohm with a time constant near 28 ns, so vvar needs a longer
 * boost of its own. The multiplier sinks what the gates do not take, so vvar overshoots during the boost and the
 * gates come up faster. The delay is res_high_po and MIM as the networks are, so the two track over the corners.
 xvardelayres en vardelayed vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm

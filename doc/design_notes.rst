@@ -179,6 +179,29 @@ With these changes and the supply-step and count rows placed first among the pro
 start early, a clean-clone CI run took 32.8 minutes on commit fe5ec49 and 29.0 minutes on commit 7bbb8e7, against 58
 before, on eight cores. Both runs gave the same figures in every row.
 
+The CI that judges a landing took 36.4 minutes on commit b54d281, on a machine about a quarter slower than this one,
+and a clean-clone run here on commit 0a3432b took 30.2 minutes, with the spec check at 1539 s and the planted faults
+at 249 s. Timing the run folders showed the sign-off's pool of eight runs full until the last two minutes: the rows
+of the specification's own file go first, so the project's supply-step, count and test-mode runs start only after
+about 900 s, and the two supply-step runs of one corner, one after the other in one ngspice, ended at 1471 s. So the
+CPU of each bench was cut, and the longest project bench was split:
+
+- The startup and noise decks, read with the sparse solver for their noise analyses, set KLU again after the reset
+  before their transients. Start-up at slow read 115.1 ns both ways (``signoff sim`` of bench startup).
+- The trim and model runs keep their 20 to 36 ns. On the raw files of that CI, a record cut at 30 ns moved the core
+  frequency by at most 0.011% in the 60 trim runs and 0.062% in the 30 model runs, but a 10 ns window no longer
+  averages a 55 MHz amplitude swing (tests/test_whole.py), and a window from 14 or 16 ns read the amplitude of some
+  runs 17 or 14% low, while it still grew.
+- The lo search runs stop at 31 ns and time ten core cycles. The lo record is 30 to 60 ns; against 40 to 80 ns it
+  read fout 0.07% low at tt and 0.10% low at slow, the amplitude 0.8% low at tt, and the quadrature error within
+  0.01 degree, because vvar still creeps there (lo at tt and slow, the CI's run folders run again with the shorter
+  record). A 20 ps step for the supply-step runs, tried as well, read the peak deviation 0.26 MHz high at slow, so
+  they stay at 10 ps.
+- The normal-mode run of bench testmode stops at 54 ns, since its 32 cycles end by 50.1 ns.
+- Bench supply_step is a command that runs the stepped and reference runs side by side.
+- The model bench runs four transistor runs at a time, so that the planted-fault run of its three corners fills the
+  cores, and the drawn core's sign-off runs beside the whole circuit's.
+
 Supply step
 -----------
 
@@ -225,8 +248,33 @@ settling from 159 to 213 ns, so they were not kept.
 The second recorded attempt doubled the vbias decoupling to 8.2 pF together with the stronger vvar multiplier. The
 peak fell to 1.857 MHz at slow and 1.790 MHz at tt (``signoff sim`` of bench supply_step, fast not run), but start-up
 at slow took 252.8 ns. The third attempt, which also doubled the vbias boost, took 181.6 ns. Neither meets the 150 ns
-start-up limit, so neither is kept, and the row stays open at 2.161 MHz at slow. A longer boost of vbias's own, as
-vvar has, is the next step that would let the larger decoupling land.
+start-up limit, so neither is kept, and the row stayed open at 2.161 MHz at slow.
+
+A fourth look at slow, with every bias and gate node saved and the run without the step subtracted (runs on the
+extracted core of a clean-clone CI on commit b54d281), found the cause in the gate networks rather than in vbias. At
+the peak, about 8 ns after the step, ct stood 8.9 mV up against 7.5 mV once settled. The doubler gates take a rise of
+the tank's DC level through their MIMs and keep it for the 22 kohm network's time of about 10 ns, and the doubler
+sources follow them, so the rise fed itself. The varactor gates, with a 55 ns network, took most of ct's rise and
+added vvar's 3.6 mV, and stood 7.0 mV up, and the output deviation rose and fell with them. With vvar and vbias held
+by 1 nF each (a bound, not a circuit) and both networks at 5.5 and 2.75 kohm, the peak was 0.53 MHz; with vvar held
+alone 1.0 MHz, with vbias held alone 0.8 MHz. These bound runs, and the finger run below, were made without the
+sign-off's ngspice start-up file, which moved the core frequency by 0.2%, so they give directions, not figures.
+
+The networks are now shorter. The doubler gates are held through 5.5 kohm and the varactor gates through 11 kohm, and
+vvar has 8 pF of decoupling in place of 4 pF, which halves the step that the vvar mirror's drain junction and overlap
+pass to it. Bench supply_step gives 1.610, 1.332 and 1.136 MHz at slow, tt and fast and a pushing of -7.9, -7.5 and
+-6.2 MHz/V; start-up at slow takes 115.1 ns (bench startup), and vvar settles in 139.1, 101.2 and 143.0 ns at tt, slow
+and fast (bench gate_bias). The output amplitude at tt falls from 660 to 593 mV and the phase-noise estimate at tt
+from -105.3 to -104.6 dBc/Hz (benches lo and noise), since each network adds to the tank's loss. These runs were
+the sign-off's run folders with the resistors and capacitor edited, run by ngspice with the sign-off's start-up file,
+and ``signoff sim`` for startup, noise and gate_bias. The clean-clone CI run on the new layout gives the figures of the
+results table.
+
+Other choices were tried on the same runs. Both networks at 5.5 kohm gave 1.52 MHz at slow, but start-up at slow took
+141 ns; the varactor gates at 5.5 kohm with the doubler gates at 11 kohm took 142 ns. Feeding the ct replica its
+current from a branch with 1 V across it, so that only a third of it passed the low-headroom mirror, raised vbias
+by 18 mV and slowed its settling from 161 to 254 ns. Mirror devices written as 8 um fingers, which would halve their
+drain junctions, moved the kit model's bin, and the vbias rise grew from 5.3 to 8.6 mV. None of these was kept.
 
 Rotation spread after the new bias
 ----------------------------------

@@ -27,7 +27,7 @@ signoff/pending.
    * - DR-2
      - The varactor tuned only below 0.7 V with its gate on the tank.
      - serious
-     - Each varactor gate is coupled through 2.03 pF of MIM and held at vvar (about 1.2 V) through 22 kohm.
+     - Each varactor gate is coupled through 2.03 pF of MIM and held at vvar (about 1.2 V) through 11 kohm.
      - ``make tuning`` at tt, slow and fast, recorded in Tuning curves; rows output_frequency_typical and
        band_coverage.
    * - DR-3

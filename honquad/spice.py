@@ -33,19 +33,24 @@ def check_environment():
 
 
 class Run:
-    """One ngspice process on a deck, writing its raw file and log beside it."""
+    """One ngspice process on a deck, writing its raw file and log beside it.
 
-    def __init__(self, deck):
+    A deck whose control section writes its own raw file names it as written, and ngspice then gets no -r: with -r
+    naming the same file, ngspice 45 left no file at all after the batch run.
+    """
+
+    def __init__(self, deck, written=None):
         self.deck = Path(deck)
-        self.raw = self.deck.with_suffix(".raw")
+        self.raw = self.deck.parent / written if written else self.deck.with_suffix(".raw")
         self.log = self.deck.with_suffix(".log")
         self.raw.unlink(missing_ok=True)
 
         # Start
+        raw_option = [] if written else ["-r", self.raw.name]
         with open(self.log, "w") as stream:
             try:
                 self.process = subprocess.Popen(
-                    ["ngspice", "-b", "-r", self.raw.name, self.deck.name],
+                    ["ngspice", "-b", *raw_option, self.deck.name],
                     cwd=self.deck.parent, stdout=stream, stderr=subprocess.STDOUT,
                 )
             except OSError as error:

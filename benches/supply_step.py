@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""supply_step bench: the whole circuit with and without a 50 mV supply step, run side by side.
+
+The stepped run and its reference run share every cycle up to the step, and each takes about as long as the other, so
+they run as two ngspice processes at once instead of one after the other. supply_step_post.py then compares them.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from honquad import spice  # noqa: E402
+import supply_step_post  # noqa: E402
+
+# Step: 50 mV on a 1 ns edge at 40 ns, then 300 ns of record
+# With en high from the start, vvar and the varactor gates still creep for microseconds after the start kick and
+# move the output by several MHz over the record, so the post script takes the deviation as the difference of the
+# two runs, cycle by cycle. The reference run's flat PWL puts the same breakpoints in both runs, so their time steps
+# agree up to the step. The stop lies 3 ps off the 10 ps grid, as in lo.
+RISE = 50e-3
+EDGE = 1e-9
+BEFORE = 40e-9
+AFTER = 300.003e-9
+
+# Saved vectors, the output and the bias nodes for the datasheet's plots
+SAVED = "v(outp) v(outn) v(ti_p) v(ti_n) vdd v(xlo.vbias) v(xlo.vvar) v(xlo.vtail) v(ct_i)"
+
+DECK = """Honquad supply step, {name}
+.include {header}
+.include {netlist}
+.include {root}/benches/whole.sp
+
+* conditions
+.param code=9 vtune=0.9 kick=1
+
+* enables through 1 kohm
+ven ens 0 {{vdd}}
+ren ens en 1k
+vtest tests 0 0
+rtest tests test_en 1k
+
+.control
+save {saved}
+let supply = @vdd[dc]
+let high = supply + {rise}
+alter @vdd[pwl] = [ 0 $&supply {before} $&supply {top} $&high ]
+echo "supply: $&supply V to $&high V from {before} s"
+tran 10p {stop} 0 10p
+linearize {saved}
+write {raw} {saved}
+.endc
+.end
+"""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise spice.SpiceError(f"{name} is not set")
+    return value
+
+
+def start(workdir, name, rise, header, netlist):
+    """Write one run's deck and start ngspice on it."""
+    deck = workdir / f"{name}.sp"
+    deck.write_text(DECK.format(name=name, header=header, netlist=netlist, root=ROOT, saved=SAVED, rise=f"{rise:g}",
+                                before=f"{BEFORE:g}", top=f"{BEFORE + EDGE:g}", stop=f"{BEFORE + EDGE + AFTER:g}",
+                                raw=f"{name}.raw"))
+    return spice.Run(deck, written=f"{name}.raw")
+
+
+def main():
+    try:
+        workdir = Path(environment("SIGNOFF_DIR"))
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        spice.check_environment()
+        print(f"supply_step bench at corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, {environment('SIGNOFF_VDD')} V",
+              flush=True)
+
+        # Run the reference and the step side by side
+        runs = [start(workdir, Path(supply_step_post.REFERENCE_FILE).stem, 0.0, header, netlist),
+                start(workdir, Path(supply_step_post.RAW_FILE).stem, RISE, header, netlist)]
+        try:
+            for run in runs:
+                run.finish()
+        finally:
+            for run in runs:
+                run.stop()
+    except (spice.SpiceError, OSError) as failure:
+        print(f"supply_step: error: {failure}", file=sys.stderr)
+        return 1
+
+    # Compare them
+    return supply_step_post.main([])
+
+
+if __name__ == "__main__":
+    sys.exit(main())
