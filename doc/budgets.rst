@@ -46,9 +46,10 @@ names the run that set it, on the schematic.
        0.4 pF a side (Design failures)
    * - Core amplitude
      - 0.4 V differential peak
-     - 0.475 V at tt and 0.470 V at fast (lo on the extracted core)
+     - 0.436 V at tt and 0.418 V at fast (lo on the extracted core, CI run on commit c02d3db)
      - The tank's loaded resistance is higher than the plan's 650 ohm estimate, and the 2 kohm coupling network
-       loads it more than the first 6.5 kohm one
+       loads it more than the first 6.5 kohm one. The 5.5 kohm doubler-gate and 11 kohm varactor-gate networks,
+       which keep a supply step off the varactors, took it down from 0.464 V at tt (Design failures, Supply step)
    * - Gate-bias power
      - 0.25 mW
      - 0.59 mW at tt (bench gate_bias, commit 106943a)

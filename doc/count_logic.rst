@@ -27,7 +27,7 @@ Ports
      - A rising edge starts a measurement. It is sampled on clk_ref through a two-flop synchroniser
    * - div8
      - in
-     - The I core divided by 8, up to 195.4 MHz (a 1.563 GHz core at fast, code 0, 1.6 V tuning)
+     - The I core divided by 8, up to 196.2 MHz (a 1.570 GHz core at fast, code 0, 1.6 V tuning, Tuning curves on commit c02d3db); the testbench counts up to 200 MHz
    * - sdo
      - out
      - Serial frame, alive flag first, then count[23] to count[0]. Low outside the frame
@@ -103,7 +103,7 @@ back only after the gate has closed (the two-cycle gate of the test-mode bench o
 flag is low carries a count of zero. The trim tool refuses such a count.
 
 div8 must make at least three edges in two clk_ref cycles for the return to fall in time, so a div8 below about
-15 MHz reads as dead. The testbench covers div8 from 25 to 195.4 MHz, with gates of 2, 64 and 1024 cycles.
+15 MHz reads as dead. The testbench covers div8 from 25 to 200 MHz, with gates of 2, 64 and 1024 cycles.
 
 Clocks and constraints
 ----------------------
@@ -140,8 +140,8 @@ The outputs are timed to the falling edge of clk_ref with 20 ns of output delay.
 Verification
 ------------
 
-The testbench (tb/honquad_count_tb.sv) checks the count within one of ideal at 25, 100, 133.3, 152.6, 160, 181.2 and
-195.4 MHz, each at three phases against clk_ref, and once with the product gate at 195.4 MHz. It also checks a div8
+The testbench (tb/honquad_count_tb.sv) checks the count within one of ideal at 25, 100, 133.3, 152.6, 160, 181.2,
+195.4 and 200 MHz, each at three phases against clk_ref, and once with the product gate at 195.4 MHz. It also checks a div8
 that is dead from reset, stopped low or high after a count, or stopped during the gate, a restart during the gate and
 during the frame, and reset during a count with div8 stopped. Each case checks when done rises, the length of the
 frame and the alive flag. The reset test (tb/honquad_count_reset_tb.sv) counts the outputs that are unknown in reset

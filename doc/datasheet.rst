@@ -87,7 +87,7 @@ The count logic honquad_count:
      - A rising edge, sampled on clk_ref, starts a measurement. Another one restarts it
    * - div8
      - in
-     - The prescaled I core, up to 195.4 MHz
+     - The prescaled I core, up to 196.2 MHz
    * - sdo
      - out
      - 25-bit frame, the div8-alive flag first, then count[23:0] MSB first. Sample it on the falling edge of clk_ref
@@ -127,7 +127,7 @@ capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low).
 Results
 -------
 
-Every figure comes from one clean-clone CI run (``HOME=$(mktemp -d) CI=true bash .ci/run``) on commit fe5ec49.
+Every figure comes from one clean-clone CI run (``HOME=$(mktemp -d) CI=true bash .ci/run``) on commit c02d3db.
 "Extracted" means the drawn core as Magic extracts it (capacitance only), with the gate bias, the clock buffers and
 the divider as schematics with estimated wire loads. "Schematic" means a bench of the buffer and divider alone,
 driven from a 300 ohm sine. "Model" means the Verilog-A model fitted on the extracted core at that corner, and
@@ -145,21 +145,21 @@ driven from a 300 ohm sine. "Model" means the Verilog-A model fitted on the extr
      - Simulated on
    * - Output frequency at 0.9 V, chosen code
      - 2.400 to 2.4835 GHz at tt
-     - 2.4465 GHz (code 9)
+     - 2.4464 GHz (code 9)
      - 
      - 
      - extracted (bench lo)
    * - Band coverage margin of the trimmed code
      - at least 0 MHz
-     - 42.6 MHz (code 10)
-     - 37.5 MHz (code 7)
-     - 42.7 MHz (code 14)
+     - 42.7 MHz (code 10)
+     - 37.3 MHz (code 7)
+     - 43.2 MHz (code 14)
      - extracted (bench trim)
    * - Coverage of the code trimmed at 27 C, 1.8 V and held
      - at least 0 MHz
-     - 40.4 MHz (code 10)
-     - 33.7 MHz (code 7)
-     - 42.5 MHz (code 14)
+     - 40.5 MHz (code 10)
+     - 33.6 MHz (code 7)
+     - 43.1 MHz (code 14)
      - extracted (bench trim)
    * - Output over I core frequency
      - 1.999 to 2.001
@@ -169,32 +169,32 @@ driven from a 300 ohm sine. "Model" means the Verilog-A model fitted on the extr
      - extracted (bench lo)
    * - Output amplitude, differential peak
      - at least 150 mV
-     - 660 mV
-     - 639 mV
-     - 578 mV
+     - 589 mV
+     - 591 mV
+     - 501 mV
      - extracted (bench lo)
    * - Drawn core alone: output amplitude
      - at least 150 mV
-     - 675 mV
-     - 696 mV
-     - 702 mV
+     - 607 mV
+     - 639 mV
+     - 622 mV
      - extracted (bench core)
    * - Fundamental rejection, worst of 10 samples
      - at least 20 dB
-     - 48.8 dB
-     - 46.7 dB
-     - 48.4 dB
+     - 44.4 dB
+     - 43.2 dB
+     - 44.1 dB
      - extracted (bench lo, mismatch)
    * - Quadrature error, worst of 10 samples
      - at most 5 deg
-     - 2.83 deg
-     - 3.16 deg
-     - 2.71 deg
+     - 2.47 deg
+     - 2.59 deg
+     - 2.42 deg
      - extracted (bench lo, mismatch)
    * - Start-up to 90% amplitude
      - at most 150 ns at slow
      - 
-     - 113.3 ns
+     - 115.1 ns
      - 
      - extracted (bench startup)
    * - Prescaler ratio at 1.0 and 1.35 GHz
@@ -217,9 +217,9 @@ driven from a 300 ohm sine. "Model" means the Verilog-A model fitted on the extr
      - extracted (bench lo)
    * - Model against the extracted core at code 8, 0.9 V
      - at most 1%
+     - 0.131%
      - 0.121%
-     - 0.154%
-     - 0.353%
+     - 0.332%
      - model (bench model)
    * - Decoded count around the model, 16-cycle gate
      - at most 2 counts at tt
@@ -230,7 +230,7 @@ driven from a 300 ohm sine. "Model" means the Verilog-A model fitted on the extr
    * - Decoded count on the whole circuit, 2-cycle gate
      - at most 1 count
      - 0.01 counts
-     - 0.06 counts
+     - 0.12 counts
      - 0.19 counts
      - extracted and RTL (bench testmode_count)
    * - Failed checks of the logic testbench
@@ -277,39 +277,39 @@ driven from a 300 ohm sine. "Model" means the Verilog-A model fitted on the extr
      - routed (bench flow)
    * - Phase noise at 1 MHz, estimate from .noise (stretch)
      - at most -105 dBc/Hz
-     - -105.29
-     - -106.90
-     - -104.99
+     - -104.55
+     - -106.00
+     - -104.24
      - extracted (bench noise)
    * - FOM, estimate (stretch)
      - at most -166 dBc/Hz
-     - -165.2
-     - -167.2
-     - -164.6
+     - -164.5
+     - -166.3
+     - -163.9
      - extracted (bench noise)
    * - Output spread between the two starts, same rotation
      - at most 1 MHz
-     - 0.53 MHz
-     - 0.44 MHz
-     - 0.40 MHz
+     - 0.41 MHz
+     - 0.35 MHz
+     - 0.28 MHz
      - extracted (bench rotation)
    * - Test mode: core over div8, worst of codes 0, 8 and 15
      - 7.99 to 8.01
-     - 8.0011
-     - 8.0005
-     - 8.0010
+     - 8.0014
+     - 8.0014
+     - 8.0012
      - extracted (bench testmode)
    * - Test mode: pull of the core frequency
      - at most 0.1%
-     - 0.027%
-     - 0.015%
-     - 0.039%
+     - 0.029%
+     - 0.017%
+     - 0.041%
      - extracted (bench testmode)
    * - Stack current rise when oscillating
      - at most 10%
-     - 1.9%
-     - 3.3%
-     - 1.4%
+     - 2.0%
+     - 3.6%
+     - 1.3%
      - extracted (bench lo)
    * - Tail headroom of the quiescent stack
      - at least 0.15 V
@@ -325,19 +325,20 @@ driven from a 300 ohm sine. "Model" means the Verilog-A model fitted on the extr
      - schematic (bench buffer_load)
    * - Peak output deviation after a 50 mV, 1 ns supply step
      - at most 2 MHz
-     - 1.99 MHz
-     - 2.17 MHz
-     - 1.69 MHz
+     - 1.33 MHz
+     - 1.61 MHz
+     - 1.14 MHz
      - extracted (bench supply_step)
    * - Static supply pushing at code 9, 0.9 V
      - none
+     - -7.5 MHz/V
      - -7.9 MHz/V
-     - -8.6 MHz/V
-     - -6.5 MHz/V
+     - -6.2 MHz/V
      - extracted (bench supply_step)
 
-The supply-step deviation misses its 2 MHz at slow, and the stretch rows (phase noise and FOM) miss where the table
-shows. An empty cell means the row is judged only at the corner shown.
+Every binding row is met at every corner. The stretch rows (phase noise and FOM), which gate nothing, miss where the
+table shows; the shorter gate networks, which meet the supply-step row, cost about 0.7 dB of the phase-noise
+estimate at tt against the 22 kohm networks. An empty cell means the row is judged only at the corner shown.
 
 Tuning
 ------
@@ -384,8 +385,10 @@ tanks' DC level is set against vss and not against the supply. A supply step sti
 doublers' drains and the bias mirrors. The plot shows the output frequency after a 50 mV step on a 1 ns edge, against
 the same run without the step, at code 9 and 0.9 V. The static pushing is the settled change over the step.
 
-The static pushing is -7.9, -8.6 and -6.5 MHz/V at tt, slow and fast (bench supply_step). The peak deviation within
-300 ns of the step is in the results table.
+The doubler gates are biased through 5.5 kohm and the varactor gates through 11 kohm, so that a step of the tanks'
+DC level leaves the gates within tens of nanoseconds instead of being fed back and held. The static pushing is
+-7.5, -7.9 and -6.2 MHz/V at tt, slow and fast (bench supply_step, CI run on commit c02d3db). The peak deviation
+within 300 ns of the step is in the results table.
 
 Test mode and trim
 ------------------

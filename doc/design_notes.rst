@@ -179,8 +179,8 @@ With these changes and the supply-step and count rows placed first among the pro
 start early, a clean-clone CI run took 32.8 minutes on commit fe5ec49 and 29.0 minutes on commit 7bbb8e7, against 58
 before, on eight cores. Both runs gave the same figures in every row.
 
-The CI that judges a landing took 36.4 minutes on commit b54d281, on a machine about a quarter slower than this one,
-and a clean-clone run here on commit 0a3432b took 30.2 minutes, with the spec check at 1539 s and the planted faults
+The CI that judges a landing took 36.4 minutes on commit b54d281, whose circuit and benches this machine had run in
+29.0 minutes, and a clean-clone run here on commit 0a3432b took 30.2 minutes, with the spec check at 1539 s and the planted faults
 at 249 s. Timing the run folders showed the sign-off's pool of eight runs full until the last two minutes: the rows
 of the specification's own file go first, so the project's supply-step, count and test-mode runs start only after
 about 900 s, and the two supply-step runs of one corner, one after the other in one ngspice, ended at 1471 s. So the
@@ -201,6 +201,14 @@ CPU of each bench was cut, and the longest project bench was split:
 - Bench supply_step is a command that runs the stepped and reference runs side by side.
 - The model bench runs four transistor runs at a time, so that the planted-fault run of its three corners fills the
   cores, and the drawn core's sign-off runs beside the whole circuit's.
+
+A clean-clone CI run on commit c02d3db, with these changes, took 31.6 minutes (spec 1680 s, planted faults 191 s),
+with 13,802 s of user CPU, 7.3 cores busy on average (``/usr/bin/time -v`` around .ci/run). Run times on this machine
+vary by about a fifth from run to run: the same unchanged trim runs took 450 to 583 s in the CI run on commit 0a3432b
+and 558 to 679 s in this one, and one model point took 27 s alone with one other run and 36 s beside two. So the
+cuts do not show in the total, which follows the CPU of the runs, and the CI time stays open in signoff/pending.
+Loosening ngspice's vntol and abstol gave the same model point to nine digits but saved only 4% when timed side by
+side, and bypass moved its amplitude by 0.5%, so neither was kept.
 
 Supply step
 -----------

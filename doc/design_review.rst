@@ -118,15 +118,17 @@ signoff/pending.
        varactor gates, the output by -10.7 MHz after 21 ns at tt, about 300 degrees of output phase in all.
      - serious
      - vbias comes from a replica of the doubler on a replica of ct, fed from iref, so the tank's DC level is set
-       against vss (Design failures, Supply step).
-     - Row supply_step_deviation on bench supply_step at tt, slow and fast, against a run without the step: met at
-       tt and fast, 2.17 MHz at slow against 2 MHz after three recorded attempts, listed in signoff/pending.
+       against vss, and the doubler and varactor gates are held through 5.5 and 11 kohm, so that a step of that
+       level is neither fed back nor held on the varactors (Design failures, Supply step).
+     - Row supply_step_deviation on bench supply_step at tt, slow and fast, against a run without the step: 1.33,
+       1.61 and 1.14 MHz against 2 MHz in the clean-clone CI run on commit c02d3db.
    * - R3-4
      - The core reaches 1.563 GHz at fast, code 0, 1.6 V tuning, above the 1.45 GHz at which the divider was shown to
        work, and the trim tool refused healthy counts such as 19,021 at tt, code 0, 1.6 V.
      - serious
      - The divider is shown at 1.6 GHz, and the trim tool accepts counts up to a 1600 MHz core (20,480 counts over
-       1024 cycles). div8 is timed at 5.0 ns (195 MHz), and the logic's testbench counts up to 195.4 MHz.
+       1024 cycles). div8 is timed at 5.0 ns (200 MHz), and the logic's testbench counts up to 200 MHz. With the present
+       gate networks the core reaches 1.570 GHz there (Tuning curves, commit c02d3db).
      - Row prescaler_division_highest at 1.6 GHz at every corner, and the prescaler at 1.6 GHz at ff, 1.62 V, 85 C and
        at sf and fs in Corner crossings (``make crossings``); tests/test_trim.py with 19,021 counts; rows
        logic_setup_slack_slow and logic_setup_slack_fast on bench flow with div8 at 5.0 ns.

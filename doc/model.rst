@@ -82,7 +82,10 @@ Parameters
 
 The defaults are the tt fit of the model bench on the extracted core (``signoff sim`` of the bench model at
 ``--corner tt --samples 0`` on commit 658c78a). The slow and fast fits come from the same bench at those corners. The
-fits of the CI run in the table below differ from these by under 0.4% in each capacitance and by under 7 mV in v_var.
+fits of the CI run in the table below, on commit c02d3db, after the doubler and varactor gate networks were shortened,
+differ from these by under 0.5% in each capacitance, by under 10 mV in v_var and by about 5% in w_var, and their
+amplitude is 6 to 8% lower, because the shorter networks load the tanks. For the present amplitude, put the
+model.param of a present fit on the .model line.
 
 =================  ====  ===========  ===========  ===========  ===============================================
 Parameter          Unit  tt, default  slow         fast         Meaning
@@ -103,7 +106,7 @@ v_edge             V     10m                                    Width of the inp
 The fit
 -------
 
-The model bench (benches/model.py) runs the whole circuit of the lo bench on the extracted core at ten points, two
+The model bench (benches/model.py) runs the whole circuit of the lo bench on the extracted core at ten points, four
 at a time, each a 36 ns run measured from 20 to 36 ns. Seven tuning voltages at code 0 (0.2, 0.6, 0.8, 0.9, 1.0, 1.2
 and 1.6 V) set the varactor's S, and code 15 at 0.2 and 1.6 V sets the bank. The fit searches v_var and w_var on a
 narrowing grid and solves c_fixed, c_lsb and c_var by least squares in relative capacitance at each grid point.
@@ -119,12 +122,12 @@ always fitted from the sweep.
 ======  =================  ===================  ===============  =====================  ==============
 Corner  Fit residual, rms  Fit residual, worst  Model at code 8  Transistors at code 8  freq_error_pct
 ======  =================  ===================  ===============  =====================  ==============
-tt      0.124%             0.171%               2479.2 MHz       2476.2 MHz             0.121%
-slow    0.099%             0.145%               2383.1 MHz       2386.8 MHz             0.154%
-fast    0.131%             0.198%               2581.1 MHz       2572.0 MHz             0.353%
+tt      0.110%             0.166%               2481.6 MHz       2478.3 MHz             0.131%
+slow    0.081%             0.122%               2385.9 MHz       2388.8 MHz             0.121%
+fast    0.110%             0.190%               2582.2 MHz       2573.7 MHz             0.332%
 ======  =================  ===================  ===============  =====================  ==============
 
-The code 8 columns are at 0.9 V. Each row comes from the bench model in the clean-clone CI run on commit fe5ec49,
+The code 8 columns are at 0.9 V. Each row comes from the bench model in the clean-clone CI run on commit c02d3db,
 with records of 36 ns measured from 20 ns.
 
 Long records

@@ -194,8 +194,9 @@ module honquad_count_tb;
     end else check(count == 0, {name, "_short_gate"}, $sformatf("count %0d from a dead div8, not 0", count));
   endtask
 
-  // Frequencies in MHz, up to the highest div8 (1.563 GHz core at fast, code 0, 1.6 V)
-  real frequencies[7] = '{25.0, 100.0, 133.3, 152.6, 160.0, 181.2, 195.4};
+  // Frequencies in MHz, up to 200 MHz, the div8 of a 1.6 GHz core, the highest rate that the prescaler was shown to
+  // divide and that the trim tool accepts; the fastest core reaches 1.570 GHz (fast, code 0, 1.6 V, so 196.2 MHz)
+  real frequencies[8] = '{25.0, 100.0, 133.3, 152.6, 160.0, 181.2, 195.4, 200.0};
   real phases[3] = '{0.37, 1.91, 3.05};
 
   initial begin

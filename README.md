@@ -41,7 +41,7 @@ by 8 for a counter, so that a tester can choose the band code.
 | clk_ref | in | CMOS | 10 MHz reference; sdo, sdo_valid and done change just after its rising edge |
 | rst_n | in | CMOS | Asynchronous reset, active low; hold it low over at least two clk_ref edges |
 | start | in | CMOS | A rising edge, sampled on clk_ref, starts a measurement; another restarts it |
-| div8 | in | CMOS | Prescaled I core, up to 195.4 MHz |
+| div8 | in | CMOS | Prescaled I core, up to 196.2 MHz |
 | sdo | out | CMOS | 25-bit frame: alive flag, then count[23:0] MSB first; sample on the falling edge of clk_ref |
 | sdo_valid | out | CMOS | High for exactly the 25 cycles of the frame |
 | done | out | CMOS | Rises GATE_CYCLES + 10 clk_ref cycles after start is sampled, with the first frame bit, even when div8 is dead |
@@ -53,7 +53,7 @@ logic, and doc/model.rst the Verilog-A model.
 ## Results
 
 The figures come from one clean-clone CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`, which runs `make check`) on
-commit fe5ec49, 2026-12-23, at the kit's corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, res and cap high; fast:
+commit c02d3db, 2026-12-23, at the kit's corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, res and cap high; fast:
 ff, 1.98 V, 85 C, res and cap low). Every transistor row simulates the extracted drawn core (capacitance only) with
 the gate bias, the clock buffers and the divider as schematics with estimated wire loads. signoff labels such rows
 "met on the schematic", because those blocks have no layout. The model rows run the Verilog-A model fitted on the
@@ -61,21 +61,21 @@ extracted core, and the logic rows run the RTL and its routed netlist.
 
 | Figure | Limit | tt | slow | fast | Simulated on | Bench |
 |---|---|---|---|---|---|---|
-| Output frequency at 0.9 V, chosen code | 2.400 to 2.4835 GHz at tt | 2.4465 GHz (code 9) |  |  | extracted | lo |
-| Band coverage margin of the trimmed code | at least 0 MHz | 42.6 MHz (code 10) | 37.5 MHz (code 7) | 42.7 MHz (code 14) | extracted | trim |
-| Coverage of the code trimmed at 27 C, 1.8 V and held | at least 0 MHz | 40.4 MHz (code 10) | 33.7 MHz (code 7) | 42.5 MHz (code 14) | extracted | trim |
+| Output frequency at 0.9 V, chosen code | 2.400 to 2.4835 GHz at tt | 2.4464 GHz (code 9) |  |  | extracted | lo |
+| Band coverage margin of the trimmed code | at least 0 MHz | 42.7 MHz (code 10) | 37.3 MHz (code 7) | 43.2 MHz (code 14) | extracted | trim |
+| Coverage of the code trimmed at 27 C, 1.8 V and held | at least 0 MHz | 40.5 MHz (code 10) | 33.6 MHz (code 7) | 43.1 MHz (code 14) | extracted | trim |
 | Output over I core frequency | 1.999 to 2.001 | 1.9999 | 1.9999 | 1.9999 | extracted | lo |
-| Output amplitude, differential peak | at least 150 mV | 660 mV | 639 mV | 578 mV | extracted | lo |
-| Drawn core alone: output amplitude | at least 150 mV | 675 mV | 696 mV | 702 mV | extracted | core |
-| Fundamental rejection, worst of 10 samples | at least 20 dB | 48.8 dB | 46.7 dB | 48.4 dB | extracted | lo, mismatch |
-| Quadrature error, worst of 10 samples | at most 5 deg | 2.83 deg | 3.16 deg | 2.71 deg | extracted | lo, mismatch |
-| Start-up to 90% amplitude | at most 150 ns at slow |  | 113.3 ns |  | extracted | startup |
+| Output amplitude, differential peak | at least 150 mV | 589 mV | 591 mV | 501 mV | extracted | lo |
+| Drawn core alone: output amplitude | at least 150 mV | 607 mV | 639 mV | 622 mV | extracted | core |
+| Fundamental rejection, worst of 10 samples | at least 20 dB | 44.4 dB | 43.2 dB | 44.1 dB | extracted | lo, mismatch |
+| Quadrature error, worst of 10 samples | at most 5 deg | 2.47 deg | 2.59 deg | 2.42 deg | extracted | lo, mismatch |
+| Start-up to 90% amplitude | at most 150 ns at slow |  | 115.1 ns |  | extracted | startup |
 | Prescaler ratio at 1.0 and 1.35 GHz | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | schematic | prescaler |
 | Prescaler ratio at 1.6 GHz | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | schematic | prescaler |
 | Supply power, normal mode | at most 6.5 mW at tt | 6.12 mW |  |  | extracted | lo |
-| Model against the extracted core at code 8, 0.9 V | at most 1% | 0.121% | 0.154% | 0.353% | model | model |
+| Model against the extracted core at code 8, 0.9 V | at most 1% | 0.131% | 0.121% | 0.332% | model | model |
 | Decoded count around the model, 16-cycle gate | at most 2 counts at tt | 0.035 counts |  |  | model and RTL | cosim |
-| Decoded count on the whole circuit, 2-cycle gate | at most 1 count | 0.01 counts | 0.06 counts | 0.19 counts | extracted and RTL | testmode_count |
+| Decoded count on the whole circuit, 2-cycle gate | at most 1 count | 0.01 counts | 0.12 counts | 0.19 counts | extracted and RTL | testmode_count |
 | Failed checks of the logic testbench | 0 | 0 |  |  | RTL | logic |
 | Outputs unknown after reset | 0 | 0 |  |  | RTL | logic |
 | Setup slack, slow Liberty corner | at least 0 ns | 1.398 ns |  |  | routed | flow |
@@ -83,21 +83,22 @@ extracted core, and the logic rows run the RTL and its routed netlist.
 | Setup slack, fast Liberty corner | at least 0 ns | 3.921 ns |  |  | routed | flow |
 | Hold slack, fast Liberty corner | at least 0 ns | 0.126 ns |  |  | routed | flow |
 | Routing and DRC violations of the logic | 0 | 0 |  |  | routed | flow |
-| Phase noise at 1 MHz, estimate from .noise (stretch) | at most -105 dBc/Hz | -105.29 | -106.90 | -104.99 | extracted | noise |
-| FOM, estimate (stretch) | at most -166 dBc/Hz | -165.2 | -167.2 | -164.6 | extracted | noise |
-| Output spread between the two starts, same rotation | at most 1 MHz | 0.53 MHz | 0.44 MHz | 0.40 MHz | extracted | rotation |
-| Test mode: core over div8, worst of codes 0, 8 and 15 | 7.99 to 8.01 | 8.0011 | 8.0005 | 8.0010 | extracted | testmode |
-| Test mode: pull of the core frequency | at most 0.1% | 0.027% | 0.015% | 0.039% | extracted | testmode |
-| Stack current rise when oscillating | at most 10% | 1.9% | 3.3% | 1.4% | extracted | lo |
+| Phase noise at 1 MHz, estimate from .noise (stretch) | at most -105 dBc/Hz | -104.55 | -106.00 | -104.24 | extracted | noise |
+| FOM, estimate (stretch) | at most -166 dBc/Hz | -164.5 | -166.3 | -163.9 | extracted | noise |
+| Output spread between the two starts, same rotation | at most 1 MHz | 0.41 MHz | 0.35 MHz | 0.28 MHz | extracted | rotation |
+| Test mode: core over div8, worst of codes 0, 8 and 15 | 7.99 to 8.01 | 8.0014 | 8.0014 | 8.0012 | extracted | testmode |
+| Test mode: pull of the core frequency | at most 0.1% | 0.029% | 0.017% | 0.041% | extracted | testmode |
+| Stack current rise when oscillating | at most 10% | 2.0% | 3.6% | 1.3% | extracted | lo |
 | Tail headroom of the quiescent stack | at least 0.15 V | 0.219 V | 0.163 V | 0.269 V | extracted | gate_bias |
 | Tank load change between modes, each side | at most 6 fF | 2.34 fF | 1.73 fF | 2.99 fF | schematic | buffer_load |
-| Peak output deviation after a 50 mV, 1 ns supply step | at most 2 MHz | 1.99 MHz | 2.17 MHz | 1.69 MHz | extracted | supply_step |
-| Static supply pushing at code 9, 0.9 V | none | -7.9 MHz/V | -8.6 MHz/V | -6.5 MHz/V | extracted | supply_step |
+| Peak output deviation after a 50 mV, 1 ns supply step | at most 2 MHz | 1.33 MHz | 1.61 MHz | 1.14 MHz | extracted | supply_step |
+| Static supply pushing at code 9, 0.9 V | none | -7.5 MHz/V | -7.9 MHz/V | -6.2 MHz/V | extracted | supply_step |
 
-The drawn core's row comes from signoff/honquad_core.toml in the same run, which ends SIGNOFF OPEN on one tool row
-(Magic's licon.16 on the varactor gates). An empty cell means the row is judged only at the corner shown. The
-supply-step row misses at slow and the stretch rows miss where the table shows. What is not met is listed, with its
-reason, in signoff/pending. The corner crossings are recorded in doc/crossings.rst (on an earlier gate bias), and the
+In that run the whole circuit's sign-off (signoff/honquad.toml) ends SIGNOFF PASS, with every row met at every
+corner. The drawn core's row comes from signoff/honquad_core.toml in the same run, which ends SIGNOFF OPEN on one
+tool row (Magic's licon.16 on the varactor gates). An empty cell means the row is judged only at the corner shown.
+The stretch rows, which gate nothing, miss where the table shows. What is not met is listed, with its reason, in
+signoff/pending. The corner crossings are recorded in doc/crossings.rst (on an earlier gate bias), and the
 datasheet, doc/datasheet.rst, gives the same figures with plots.
 
 ## The drawn core
