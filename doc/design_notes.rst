@@ -207,6 +207,8 @@ with 13,802 s of user CPU, 7.3 cores busy on average (``/usr/bin/time -v`` aroun
 vary by about a fifth from run to run: the same unchanged trim runs took 450 to 583 s in the CI run on commit 0a3432b
 and 558 to 679 s in this one, and one model point took 27 s alone with one other run and 36 s beside two. So the
 cuts do not show in the total, which follows the CPU of the runs, and the CI time stays open in signoff/pending.
+The next clean-clone run, on commit 0f9f3fa, gave the same figures in every row in 32.9 minutes (14,288 s of user
+CPU).
 Loosening ngspice's vntol and abstol gave the same model point to nine digits but saved only 4% when timed side by
 side, and bypass moved its amplitude by 0.5%, so neither was kept.
 
