@@ -34,13 +34,6 @@ class BenchError(Exception):
     """A simulation that failed or gave nothing to measure."""
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def transistors(workdir, header, netlist, code, vtune):
     """Output frequency (Hz), output amplitude (V) and fundamental rejection (dB) of the whole circuit."""
     record = whole.finish(whole.start(workdir, f"core_{code}_{vtune:g}V", header, netlist, code, vtune))
@@ -56,13 +49,13 @@ def transistors(workdir, header, netlist, code, vtune):
 
 def main():
     try:
-        workdir = Path(environment("SIGNOFF_DIR"))
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-        vdd = float(environment("SIGNOFF_VDD"))
+        workdir = Path(spice.environment("SIGNOFF_DIR"))
+        header = spice.environment("SIGNOFF_HEADER")
+        netlist = spice.environment("SIGNOFF_NETLIST")
+        vdd = float(spice.environment("SIGNOFF_VDD"))
         corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
         spice.check_environment()
-        print(f"model bench at corner {corner}, {vdd:g} V, {environment('SIGNOFF_TEMP')} C", flush=True)
+        print(f"model bench at corner {corner}, {vdd:g} V, {spice.environment('SIGNOFF_TEMP')} C", flush=True)
 
         # Run the transistors at the fit points and the check point
         points = FIT_POINTS + (CHECK_POINT,)

@@ -17,9 +17,9 @@ from honquad import spice  # noqa: E402
 import supply_step_post  # noqa: E402
 
 # Step: 50 mV on a 1 ns edge at 40 ns, then 300 ns of record
-# With en high from the start, vvar and the varactor gates still creep for microseconds after the start kick and
-# move the output by several MHz over the record, so the post script takes the deviation as the difference of the
-# two runs, cycle by cycle. The reference run's flat PWL puts the same breakpoints in both runs, so their time steps
+# With en high from the start, the bias and the varactor gates still settle after the start kick and move the output
+# by about 9 MHz over the record, most of it within 250 ns (reference runs of the CI on commit c02d3db), so the post
+# script takes the deviation as the difference of the two runs, cycle by cycle. The reference run's flat PWL puts the same breakpoints in both runs, so their time steps
 # agree up to the step. The stop lies 3 ps off the 10 ps grid, as in lo.
 RISE = 50e-3
 EDGE = 1e-9
@@ -57,13 +57,6 @@ write {raw} {saved}
 """
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise spice.SpiceError(f"{name} is not set")
-    return value
-
-
 def start(workdir, name, rise, header, netlist):
     """Write one run's deck and start ngspice on it."""
     deck = workdir / f"{name}.sp"
@@ -75,12 +68,12 @@ def start(workdir, name, rise, header, netlist):
 
 def main():
     try:
-        workdir = Path(environment("SIGNOFF_DIR"))
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
+        workdir = Path(spice.environment("SIGNOFF_DIR"))
+        header = spice.environment("SIGNOFF_HEADER")
+        netlist = spice.environment("SIGNOFF_NETLIST")
         spice.check_environment()
-        print(f"supply_step bench at corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, {environment('SIGNOFF_VDD')} V",
-              flush=True)
+        corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+        print(f"supply_step bench at corner {corner}, {spice.environment('SIGNOFF_VDD')} V", flush=True)
 
         # Run the reference and the step side by side
         runs = [start(workdir, Path(supply_step_post.REFERENCE_FILE).stem, 0.0, header, netlist),

@@ -118,20 +118,14 @@ def trim_at(bench, vdd, temp):
     return selection
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def main():
     try:
         spice.check_environment()
-        vdd = float(environment("SIGNOFF_VDD"))
-        temp = float(environment("SIGNOFF_TEMP"))
+        vdd = float(spice.environment("SIGNOFF_VDD"))
+        temp = float(spice.environment("SIGNOFF_TEMP"))
         bench = Bench(
-            environment("SIGNOFF_DIR"), environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), (vdd, temp),
+            spice.environment("SIGNOFF_DIR"), spice.environment("SIGNOFF_HEADER"), spice.environment("SIGNOFF_NETLIST"),
+            (vdd, temp),
         )
         print(f"trim bench at corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, {vdd:g} V, {temp:g} C", flush=True)
 
@@ -145,7 +139,7 @@ def main():
             ends = bench.band_ends(held.code, held_vdd, held_temp)
             margins.append(trim.margin(*ends))
             print(f"held code {held.code} at {held_vdd:g} V, {held_temp:g} C: margin {margins[-1]:.3f} MHz", flush=True)
-    except (BenchError, whole.WholeError, raw.RawError, trim.TrimError, ValueError, OSError) as error:
+    except (BenchError, spice.SpiceError, whole.WholeError, raw.RawError, trim.TrimError, ValueError, OSError) as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 1
 

@@ -12,8 +12,8 @@ xdb_n out gd_n ct ct sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35
 xcg_p gd_p tp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xcg_n gd_n tn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * The gates are biased through 5.5 kohm. Through 22 kohm a rise of the tank's DC level reached the gates through the
-* MIMs for about 10 ns and the sources followed it, which lifted ct by 9 mV for a while after a 50 mV supply step at
-* slow where it settles 7 mV up. By estimate the 5.5 kohm adds about 5% to the tank's loss.
+* MIMs for about 10 ns and the sources followed it, which lifted ct by 8.9 mV for a while after a 50 mV supply step at
+* slow where it settles 7.5 mV up. By estimate the 5.5 kohm adds about 5% to the tank's loss.
 xrg_p gd_p vbias vss sky130_fd_pr__res_high_po w=0.35 l=5.25
 xrg_n gd_n vbias vss sky130_fd_pr__res_high_po w=0.35 l=5.25
 

@@ -26,6 +26,14 @@ def write_init(folder, osdi=None):
     (Path(folder) / ".spiceinit").write_text(lines)
 
 
+def environment(name):
+    """The value of a variable that sign-off sets for a command bench, or SpiceError if it is missing or empty."""
+    value = os.environ.get(name)
+    if not value:
+        raise SpiceError(f"{name} is not set")
+    return value
+
+
 def check_environment():
     """Fail unless sign-off has given the start-up file that loads its options and the model."""
     if not os.environ.get("SPICE_USERINIT_DIR"):

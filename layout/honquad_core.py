@@ -269,6 +269,8 @@ ROW3 = 11.0
 STRAP_Y = 42.5
 RES_BOTTOM = 1.22
 VARACTOR_RES = 10.5
+# the switch-gate and coupling-bias resistors, whose length sets the row of six
+ROW_RES = 21.0
 BANK_RES = 40.0
 # bit: (switch fingers, channel group top, pull-up x, gate line x, inverter gate x, bn line y)
 BITS = {
@@ -777,9 +779,9 @@ def draw_qvco_core(layout):
     order = ["gv_p", "gsw_n", "xc_n", "xc_p", "gsw_p", "gv_n"]
     heads = []
     for index, net in enumerate(order):
-        body = VARACTOR_RES if net.startswith("gv") else 21.0
-        heads.append(res_high_po(draw, 30.0 + index, 1.2 + 21.0 - body, body))
-        if body < 21.0:
+        body = VARACTOR_RES if net.startswith("gv") else ROW_RES
+        heads.append(res_high_po(draw, 30.0 + index, 1.2 + ROW_RES - body, body))
+        if body < ROW_RES:
             draw.rect(MET1, 30.05 + index, 1.23, 30.3 + index, heads[-1][0][3])
     draw.rect(RPM, 29.54, 1.0, 35.81, 26.4)
     for index, net in enumerate(order):
