@@ -19,8 +19,9 @@ import supply_step_post  # noqa: E402
 # Step: 50 mV on a 1 ns edge at 40 ns, then 300 ns of record
 # With en high from the start, the bias and the varactor gates still settle after the start kick and move the output
 # by about 9 MHz over the record, most of it within 250 ns (reference runs of the CI on commit c02d3db), so the post
-# script takes the deviation as the difference of the two runs, cycle by cycle. The reference run's flat PWL puts the same breakpoints in both runs, so their time steps
-# agree up to the step. The stop lies 3 ps off the 10 ps grid, as in lo.
+# script takes the deviation as the difference of the two runs, cycle by cycle. The reference run's flat PWL puts the
+# same breakpoints in both runs, so their time steps agree up to the step. The stop lies 3 ps off the 10 ps grid, as
+# in lo.
 RISE = 50e-3
 EDGE = 1e-9
 BEFORE = 40e-9
