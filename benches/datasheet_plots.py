@@ -53,7 +53,7 @@ def tuning_curves(base, output, commit):
         tank = model_fit.TankFit(**{name: parameters[name] for name in model_fit.TankFit.__dataclass_fields__})
         for code in range(16):
             axis.plot(vtune, tank.output_hz(code, vtune) * 1e-6, color=plt.cm.viridis(code / 15), linewidth=0.9)
-        points = record["fit_points"] + [record["check_point"]]
+        points = record["fit_points"] + record["check_points"]
         axis.plot([point["vtune"] for point in points], [point["transistors_mhz"] for point in points], "kx",
                   markersize=4, label="extracted core")
         axis.axhspan(trim.BAND_LOW_MHZ, trim.BAND_HIGH_MHZ, color="0.85", zorder=0)

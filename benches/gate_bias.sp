@@ -9,7 +9,8 @@ vblock vdd vddbias 0
 * reference and enable
 iref iref 0 20u
 rref iref 0 1meg
-ven enable 0 pulse(0 {vdd} 10n 200p 200p 1 2)
+* en rises at 10 ns, and a 50 ns low pulse at 1 us restarts the bias
+ven enable 0 pwl(0 0 10n 0 10.2n {vdd} 1000n {vdd} 1000.2n 0 1050n 0 1050.2n {vdd})
 ren enable en 1k
 
 * static code 8 and mid tuning through 1 kohm
@@ -55,7 +56,7 @@ rdamp_q tq_p tq_n 30
 * run long enough for vvar, which charges the four varactor-gate networks
 * the stop lies off the grid of the largest step, as in lo
 .tran 0.1n 2.000003u
-.save v(vdd) v(en) v(vtail) v(vgsw) v(vbias) v(vvar) v(xcore.xcore_i.tail) v(xcore.xcore_q.tail)
+.save v(vdd) v(en) v(vtail) v(vgsw) v(vbias) v(vvar) v(xcore.xcore_i.tail) v(xcore.xcore_q.tail) v(iref) v(xbias.vsw)
 + v(ti_p) v(ti_n) v(tq_p) v(tq_n) v(ct_i) i(vblock) i(vstack) i(vstack_i) i(vstack_q)
 
 .control
@@ -78,10 +79,21 @@ meas tran tail_i_drain avg v(xcore.xcore_i.tail) from=1.9u to=2u
 meas tran tail_q_drain avg v(xcore.xcore_q.tail) from=1.9u to=2u
 meas tran supply avg i(vblock) from=1.9u to=2u
 meas tran supply_voltage avg v(vdd) from=1.9u to=2u
+meas tran mirror_supply avg v(xbias.vsw) from=1.9u to=2u
+meas tran iref_final avg v(iref) from=1.9u to=2u
 let stack_i_ma = stack_i*1e3
 let stack_q_ma = stack_q*1e3
 let tail_vds = (tail_i_drain + tail_q_drain - abs(tail_i_drain - tail_q_drain))/2
 let bias_uw = supply*supply_voltage*1e6
+
+* least drain-source voltage of the PMOS mirror devices, the iref diode among them
+let drop_tail = mirror_supply - tail_final
+let drop_gsw = mirror_supply - gsw_final
+let drop_var = mirror_supply - var_final
+let drop_bias = mirror_supply - bias_final
+let drop_iref = mirror_supply - iref_final
+compose mirror_drops values $&drop_tail $&drop_gsw $&drop_var $&drop_bias $&drop_iref
+let mirror_vds_min = vecmin(mirror_drops)
 
 * check that the cores stayed still
 let tank_i = v(ti_p) - v(ti_n)
@@ -94,15 +106,20 @@ echo "tank differential peak-to-peak after enable: I $&swing_i V, Q $&swing_q V"
 meas tran en_rise when v(en)=0.9 rise=1
 let tail_error = abs(v(vtail)/tail_final - 1)
 let bias_error = abs(v(vgsw)/gsw_final - 1)
-meas tran tail_settled when tail_error=0.02 cross=last
-meas tran bias_settled when bias_error=0.02 cross=last
+meas tran tail_settled when tail_error=0.02 cross=last to=990n
+meas tran bias_settled when bias_error=0.02 cross=last to=990n
 let settle_ns = ((tail_settled + bias_settled + abs(tail_settled - bias_settled))/2 - en_rise)*1e9
 let var_error = abs(v(vvar)/var_final - 1)
-meas tran var_settled when var_error=0.02 cross=last
+meas tran var_settled when var_error=0.02 cross=last to=990n
 let vvar_settle_ns = (var_settled - en_rise)*1e9
 let vbias_error = abs(v(vbias)/bias_final - 1)
-meas tran vbias_settled when vbias_error=0.02 cross=last
+meas tran vbias_settled when vbias_error=0.02 cross=last to=990n
 let vbias_settle_ns = (vbias_settled - en_rise)*1e9
+
+* settle again after the 50 ns low pulse of en
+meas tran en_restart when v(en)=0.9 rise=2
+meas tran var_resettled when var_error=0.02 cross=last from=1050n
+let vvar_restart_ns = (var_resettled - en_restart)*1e9
 
 echo "vtail = $&tail_final"
 echo "vbias = $&bias_final"
@@ -116,6 +133,8 @@ echo "settle_ns = $&settle_ns"
 echo "vvar_settle_ns = $&vvar_settle_ns"
 echo "vbias_settle_ns = $&vbias_settle_ns"
 echo "bias_uw = $&bias_uw"
+echo "mirror_vds_min = $&mirror_vds_min"
+echo "vvar_restart_ns = $&vvar_restart_ns"
 echo "off_ua = $&off_ua"
 .endc
 .end

@@ -26,8 +26,8 @@ destroy all
 alterparam kick = 1
 
 * search the code nearest mid band at the tuning midpoint
-* From the start kick the core frequency is within 0.01% of its value at 30 to 50 ns by 20 ns, and a 20 ps step
-* reads it about 0.17% low, both far inside half a code step of about 0.7%. The chosen code is measured at 10 ps.
+* From the start kick the core reads about 0.3% low at 20 to 31 ns while the bias settles, and a 20 ps step reads it
+* about 0.17% low more, both inside half a code step of about 0.7%. The chosen code is measured at 10 ps.
 * Ten core cycles from 20 ns end before 31 ns at the slowest search code (code 12 at slow, about 1.13 GHz).
 * Each set bit adds its share of the bank, so 1/f^2 runs straight in the code and two codes place the target
 * between them. A failed meas keeps the value that its vector held, so each pair is zeroed in the new plot first
@@ -70,15 +70,14 @@ echo "search: chosen code $&trial"
 * measure at the chosen code
 * Every stop lies 3 ps off the step grid. With KLU, a stop on the grid left a last step near 1e-23 s, which failed
 * as timestep too small in two of ten samples at slow.
-* The record is 30 to 60 ns. vvar still creeps there, so against 40 to 80 ns it reads fout 0.07% low at tt and 0.10%
-* low at slow, the amplitude 0.8% low at tt, and the quadrature error within 0.01 degree (lo runs of a clean-clone CI
-* on commit b54d281, rerun with the shorter record).
+* The record is 100 to 130 ns. The swing lifts the tank's DC level and the bias nodes, and the varactor gates give
+* that back over about 50 ns, so a record from 30 ns read the core 0.25% below its settled value (make settle).
 alterparam code = $&trial
 reset
-tran 5p 60.003n 30n 10p
-meas tran isupply avg i(vdd) from=30n to=60n
-meas tran vsupply avg vdd from=30n to=60n
-meas tran istack avg i(vstack) from=30n to=60n
+tran 5p 130.003n 100n 10p
+meas tran isupply avg i(vdd) from=100n to=130n
+meas tran vsupply avg vdd from=100n to=130n
+meas tran istack avg i(vstack) from=100n to=130n
 let power_mw = -isupply*vsupply*1e3
 let stack_ma = istack*1e3/2
 let code = trial

@@ -27,6 +27,7 @@ DIGITS = {
     "rotation": 0,
     "core_amp_i_mv": 2,
     "core_amp_q_mv": 2,
+    "drift_pct": 4,
 }
 
 
@@ -84,6 +85,7 @@ def lo_figures(path, output=OUTPUT, core_i=CORE_I, core_q=CORE_Q, start=None, re
         "rotation": rotations.pop(),
         "core_amp_i_mv": core_amp_i * 1e3,
         "core_amp_q_mv": core_amp_q * 1e3,
+        "drift_pct": abs(measure.drift_pct(time, tank_i, start)),
     }
 
 

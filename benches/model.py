@@ -14,16 +14,19 @@ sys.path.insert(0, str(ROOT))
 
 from honquad import measure, model_fit, model_run, raw, spice, whole  # noqa: E402
 
-# Varactor shape at code 0, the bank from codes 0 and 15, and the check at mid code outside the fit
+# Varactor shape at code 0, the bank from codes 0 and 15, and the checks outside the fit
 SWEEP_CODE = 0
 SWEEP_VTUNES = (0.2, 0.6, 0.8, 0.9, 1.0, 1.2, 1.6)
 BANK_POINTS = ((15, 0.2), (15, 1.6))
 FIT_POINTS = tuple((SWEEP_CODE, vtune) for vtune in SWEEP_VTUNES) + BANK_POINTS
-CHECK_POINT = (8, 0.9)
+
+# Codes 0 and 15 set every bank bit alike, so a bit on its neighbour's pin leaves the fit alone. Codes 5 and 10 set
+# each bit against both neighbours, and code 8 sets the MSB alone.
+CHECK_POINTS = ((5, 0.9), (8, 0.9), (10, 0.9))
 
 # Transistor runs side by side, each on one thread
-# Four at a time put the ten runs in three rounds; in the sign-off's planted-fault run the three corners' model benches
-# then fill the machine's eight cores, where two at a time left two cores idle for five rounds.
+# Four at a time put the twelve runs in three rounds; in the sign-off's planted-fault runs the three corners' model
+# benches then fill the machine's eight cores, where two at a time left two cores idle for six rounds.
 PARALLEL_RUNS = 4
 
 # The model's output and its div8 must agree to this fraction, or the model's circle is not running at f/8
@@ -40,8 +43,8 @@ def transistors(workdir, header, netlist, code, vtune):
     time, core_hz = record["time"], record["core_hz"]
 
     # Measure the output at twice the core
-    amplitude = measure.harmonic(time, record["output"], core_hz, 2, whole.START)
-    rejection = measure.fund_rejection_db(time, record["output"], core_hz, whole.START)
+    amplitude = measure.harmonic(time, record["output"], core_hz, 2, record["start"])
+    rejection = measure.fund_rejection_db(time, record["output"], core_hz, record["start"])
     print(f"transistors, code {code:2d}, {vtune:.1f} V: output {2 * core_hz * 1e-6:.3f} MHz,"
           f" {amplitude * 1e3:.0f} mV, fundamental {rejection:.1f} dB down", flush=True)
     return 2 * core_hz, amplitude, rejection
@@ -57,8 +60,8 @@ def main():
         spice.check_environment()
         print(f"model bench at corner {corner}, {vdd:g} V, {spice.environment('SIGNOFF_TEMP')} C", flush=True)
 
-        # Run the transistors at the fit points and the check point
-        points = FIT_POINTS + (CHECK_POINT,)
+        # Run the transistors at the fit points and the check points
+        points = FIT_POINTS + CHECK_POINTS
         with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
             futures = [pool.submit(transistors, workdir, header, netlist, *point) for point in points]
             try:
@@ -76,17 +79,20 @@ def main():
         parameters["fund_rejection_db"] = float(min(measured[point][2] for point in FIT_POINTS))
         residuals = model_fit.residuals_pct(tank, codes, vtunes, fit_hz)
 
-        # Run the model at the fit points and the check point
+        # Run the model at the fit points and the check points
         print("model in ngspice", flush=True)
         model_dir = workdir / "model"
         model_dir.mkdir(exist_ok=True)
-        model_hz, divider_hz = model_run.output_hz(model_dir, None, parameters, FIT_POINTS + (CHECK_POINT,), vdd)
+        model_hz, divider_hz = model_run.output_hz(model_dir, None, parameters, points, vdd)
         mismatch = np.abs(divider_hz / model_hz - 1)
         if np.any(mismatch > DIVIDER_TOLERANCE):
             raise BenchError(f"the model's div8 and its output disagree by up to {mismatch.max() * 100:.4f}%")
-        model_residuals = 100 * (model_hz[:-1] / fit_hz - 1)
-        check_hz = measured[CHECK_POINT][0]
-        error = model_fit.error_pct(model_hz[-1], check_hz)
+        model_residuals = 100 * (model_hz[:len(FIT_POINTS)] / fit_hz - 1)
+
+        # Judge the worst check point
+        check_model_hz = model_hz[len(FIT_POINTS):]
+        check_hz = np.array([measured[point][0] for point in CHECK_POINTS])
+        worst, error = model_fit.worst_error(check_model_hz, check_hz)
     except (BenchError, whole.WholeError, spice.SpiceError, model_fit.FitError, model_run.ModelError, raw.RawError,
             ValueError, OSError) as failure:
         print(f"model: error: {failure}", file=sys.stderr)
@@ -100,8 +106,9 @@ def main():
         "parameters": parameters,
         "fit_points": [{"code": code, "vtune": vtune, "transistors_mhz": measured[(code, vtune)][0] * 1e-6,
                         "model_mhz": hz * 1e-6} for (code, vtune), hz in zip(FIT_POINTS, model_hz)],
-        "check_point": {"code": CHECK_POINT[0], "vtune": CHECK_POINT[1], "transistors_mhz": check_hz * 1e-6,
-                        "model_mhz": model_hz[-1] * 1e-6},
+        "check_points": [{"code": code, "vtune": vtune, "transistors_mhz": circuit_hz * 1e-6, "model_mhz": hz * 1e-6,
+                          "error_pct": model_fit.error_pct(hz, circuit_hz)}
+                         for (code, vtune), hz, circuit_hz in zip(CHECK_POINTS, check_model_hz, check_hz)],
         "freq_error_pct": error,
     }
     (workdir / "fit.json").write_text(json.dumps(record, indent=2) + "\n")
@@ -111,8 +118,10 @@ def main():
     for (code, vtune), equation, simulated in zip(FIT_POINTS, residuals, model_residuals):
         print(f"fit residual, code {code:2d}, {vtune:.1f} V: {equation:+.4f}% by the equation,"
               f" {simulated:+.4f}% by the model in ngspice")
-    print(f"check, code {CHECK_POINT[0]}, {CHECK_POINT[1]:.1f} V: model {model_hz[-1] * 1e-6:.3f} MHz,"
-          f" transistors {check_hz * 1e-6:.3f} MHz")
+    for (code, vtune), hz, circuit_hz in zip(CHECK_POINTS, check_model_hz, check_hz):
+        print(f"check, code {code:2d}, {vtune:.1f} V: model {hz * 1e-6:.3f} MHz,"
+              f" transistors {circuit_hz * 1e-6:.3f} MHz, error {100 * (hz / circuit_hz - 1):+.4f}%")
+    print(f"worst check at code {CHECK_POINTS[worst][0]}, {CHECK_POINTS[worst][1]:.1f} V")
     print(f"{len(measured)} transistor simulations")
     for name, value in parameters.items():
         print(f"{name} = {value:.6g}")

@@ -9,12 +9,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from honquad import raw, spice, trim, whole  # noqa: E402
+from honquad import mim_overlap, raw, spice, trim, whole  # noqa: E402
 
 CODE_COUNT = 16
 VTUNES = (trim.VTUNE_LOW, trim.VTUNE_HIGH)
 TRIM_CONDITION = (1.8, 27.0)
 HELD_CONDITIONS = ((1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0))
+EXTRACTED_CELL = "honquad_core"
 
 
 class BenchError(Exception):
@@ -118,15 +119,37 @@ def trim_at(bench, vdd, temp):
     return selection
 
 
+def netlist_to_simulate(workdir, netlist):
+    """The extracted netlist, or with parameter mim_overlap=0 a copy in the run folder without Magic's MIM overlap."""
+    setting = os.environ.get("SIGNOFF_MIM_OVERLAP")
+    if setting is None:
+        return netlist, None
+    try:
+        keep = float(setting)
+    except ValueError:
+        keep = None
+    if keep not in (0.0, 1.0):
+        raise BenchError(f"mim_overlap is {setting!r}, where 0 takes the overlap out and 1 keeps it")
+    if keep:
+        return netlist, None
+
+    # Take the overlap out of the drawn core only, since the schematic cells have no coupling to take it from
+    edited = Path(workdir) / "cells_without_mim_overlap.spice"
+    removed = mim_overlap.write_without_overlap(netlist, edited, EXTRACTED_CELL)
+    total = sum(removed.values())
+    print(f"took {total * 1e12:.4f} pF of MIM overlap out of {len(removed)} net pairs of {EXTRACTED_CELL},"
+          f" simulating {edited}", flush=True)
+    return edited, total
+
+
 def main():
     try:
         spice.check_environment()
         vdd = float(spice.environment("SIGNOFF_VDD"))
         temp = float(spice.environment("SIGNOFF_TEMP"))
-        bench = Bench(
-            spice.environment("SIGNOFF_DIR"), spice.environment("SIGNOFF_HEADER"), spice.environment("SIGNOFF_NETLIST"),
-            (vdd, temp),
-        )
+        workdir = spice.environment("SIGNOFF_DIR")
+        netlist, overlap_removed = netlist_to_simulate(workdir, spice.environment("SIGNOFF_NETLIST"))
+        bench = Bench(workdir, spice.environment("SIGNOFF_HEADER"), netlist, (vdd, temp))
         print(f"trim bench at corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, {vdd:g} V, {temp:g} C", flush=True)
 
         # Trim at the corner's own supply and temperature
@@ -139,7 +162,8 @@ def main():
             ends = bench.band_ends(held.code, held_vdd, held_temp)
             margins.append(trim.margin(*ends))
             print(f"held code {held.code} at {held_vdd:g} V, {held_temp:g} C: margin {margins[-1]:.3f} MHz", flush=True)
-    except (BenchError, spice.SpiceError, whole.WholeError, raw.RawError, trim.TrimError, ValueError, OSError) as error:
+    except (BenchError, mim_overlap.OverlapError, spice.SpiceError, whole.WholeError, raw.RawError, trim.TrimError,
+            ValueError, OSError) as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 1
 
@@ -148,6 +172,8 @@ def main():
     print(f"trim_code = {selection.code}")
     print(f"held_margin_mhz = {min(margins):.3f}")
     print(f"held_code = {held.code}")
+    if overlap_removed is not None:
+        print(f"mim_overlap_removed_pf = {overlap_removed * 1e12:.4f}")
     return 0
 
 

@@ -23,10 +23,22 @@ def read_fit(path):
     """The model bench's fit from its fit.json."""
     try:
         record = json.loads(Path(path).read_text())
-        record["parameters"], record["check_point"], record["freq_error_pct"], record["corner"]
-    except (OSError, ValueError, KeyError) as error:
+        record["parameters"], record["freq_error_pct"], record["corner"]
+        if not record["check_points"]:
+            raise ValueError("no check points")
+        for check in record["check_points"]:
+            check["code"], check["vtune"], check["model_mhz"], check["transistors_mhz"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
         raise SystemExit(f"trim_table: error: {path} holds no model fit ({error})") from error
     return record
+
+
+def check_sentence(record):
+    """The model against the extracted core at each check point of a fit."""
+    pairs = [f"{check['model_mhz']:.1f} against {check['transistors_mhz']:.1f} MHz at code {check['code']} and"
+             f" {check['vtune']:g} V" for check in record["check_points"]]
+    listed = pairs[0] if len(pairs) == 1 else ", ".join(pairs[:-1]) + " and " + pairs[-1]
+    return f"The model gives {listed} on the extracted core, a worst error of {record['freq_error_pct']:.2f}%."
 
 
 def corner_table(record, workdir, osdi):
@@ -69,17 +81,9 @@ def main():
         record = records[corner]
         print(f"running the model at {corner}", flush=True)
         table = corner_table(record, workdir, osdi)
-        check = record["check_point"]
         title = f"{corner} ({record['vdd']:g} V, {record['temp']:g} C)"
-        lines += [
-            "",
-            title,
-            "-" * len(title),
-            "",
-            f"At code {check['code']} and {check['vtune']:g} V the model gives {check['model_mhz']:.1f} MHz and the"
-            f" extracted core {check['transistors_mhz']:.1f} MHz, an error of {record['freq_error_pct']:.2f}%.",
-            "",
-        ]
+        lines += ["", title, "-" * len(title), ""]
+        lines += textwrap.wrap(check_sentence(record), 116, break_on_hyphens=False) + [""]
         header = ["code"] + [f"{vtune:g} V" for vtune in VTUNES] + ["margin (MHz)"]
         rows = []
         for code in CODES:

@@ -9,10 +9,14 @@ iref iref 0 20u
 rref iref 0 1meg
 
 * band code and tuning through 1 kohm
-vb0 b0s 0 {vdd*(code-2*floor(code/2))}
-vb1 b1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vb2 b2s 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vb3 b3s 0 {vdd*floor(code/8)}
+* The code steps to code_after at step_at and back at step_back, both past the end of every run but the settling
+* bench's, whose deck sets them.
+.param code_after=0 step_at=1 step_back=2
+.func bit(c, n) {vdd*(floor(c/2**n) - 2*floor(c/2**(n+1)))}
+vb0 b0s 0 pwl(0 {bit(code,0)} {step_at} {bit(code,0)} {step_at+200p} {bit(code_after,0)} {step_back} {bit(code_after,0)} {step_back+200p} {bit(code,0)})
+vb1 b1s 0 pwl(0 {bit(code,1)} {step_at} {bit(code,1)} {step_at+200p} {bit(code_after,1)} {step_back} {bit(code_after,1)} {step_back+200p} {bit(code,1)})
+vb2 b2s 0 pwl(0 {bit(code,2)} {step_at} {bit(code,2)} {step_at+200p} {bit(code_after,2)} {step_back} {bit(code_after,2)} {step_back+200p} {bit(code,2)})
+vb3 b3s 0 pwl(0 {bit(code,3)} {step_at} {bit(code,3)} {step_at+200p} {bit(code_after,3)} {step_back} {bit(code_after,3)} {step_back+200p} {bit(code,3)})
 rb0 b0s b0 1k
 rb1 b1s b1 1k
 rb2 b2s b2 1k

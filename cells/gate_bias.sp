@@ -7,7 +7,7 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 
 * switch the mirror supply
 * One switch opens every branch, so nothing draws current while iref is clamped and the mirror gates sit at vss.
-xsupply vsw enb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ about 15 mV drop at 290 uA, wide for the vvar boost
+xsupply vsw enb vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ about 4 mV drop at 290 uA, so the mirror keeps its headroom at 1.62 V
 
 * clamp iref and the outputs when off
 xclamp iref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ returns the bench's 20 uA from vss, not vdd
@@ -36,10 +36,12 @@ xreptail reptail vgsw vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.69
 
 * make vbias from a doubler replica on a ct replica
 * The replica's source sits on a long triode device gated from vbias, so the tank's DC level is set against vss, not
-* the supply, and rises at the corners where the doubler's Vgs falls. Bench gate_bias reads vbias 1.417, 1.484 and
-* 1.534 V with ct at 0.595, 0.729 and 0.845 V at slow, tt and fast.
+* the supply. The triode alone let ct rise by 0.14 V from -40 to 85 C, as its mobility fell, and vbias left the 60 uA
+* mirror device only 0.10 V at ss, 1.62 V, 85 C. A wide diode beside it takes over as it warms, so ct stays near
+* 0.56 V and vbias under 1.38 V at every process and temperature at 1.62 V.
 xrepdoubler vbias vbias repct repct sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=3 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ doubler length, 20 uA/um in 1 um fingers, whose narrow-width threshold brings its Vgs near the doubler's at 37.5 uA/um
-xrepct repct vbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 nf=3 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ long, so vbias stays under 1.42 V at slow and leaves the mirror about 0.19 V
+xrepct repct vbias vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=4 nf=3 ad=0.64 as=0.64 pd=3.36 ps=3.36 $ long, sets ct at the cold end
+xrepclamp repct repct vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=37.16 ps=37.16 $ clamps ct from about 0 C up, its falling threshold against the triode's falling mobility; wider took the output at ss, 1.62 V, 85 C under 150 mV
 * The replica's body is its source, as in the doubler, so it needs its own isolated p-well when drawn.
 
 * make vvar
@@ -62,6 +64,8 @@ xvarlower5 vargate vss vss sky130_fd_pr__res_high_po w=0.35 l=56 $ 56 kohm, abou
 * Short devices slaved to the mirror gate add current only while boostb is low, so the nodes slew at several times their branch current.
 xdelayres en delayed vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
 xdelaycap delayed vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, 20 ns
+* The delay is emptied while en is low, so a short low pulse of en still gives a full boost afterwards.
+xdelayreset delayed enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties 0.2 pF within a few ns
 xdelayinvp delayedb delayed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, to limit crowbar current on the slow ramp
 xdelayinvn delayedb delayed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, as above
 xboostinvp boostb delayedb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
@@ -80,6 +84,7 @@ xswitchbias vbias boostb boostbias vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.
 * gates come up faster. The delay is res_high_po and MIM as the networks are, so the two track over the corners.
 xvardelayres en vardelayed vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
 xvardelaycap vardelayed vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF, 135 ns
+xvardelayreset vardelayed enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties 1.35 pF within a few ns
 xvardelayinvp vardelayedb vardelayed vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, to limit crowbar current on the slow ramp
 xvardelayinvn vardelayedb vardelayed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, as above
 xvarboostinvp boostvarb vardelayedb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum

@@ -6,10 +6,12 @@ xbias vdd vss iref en vtail vgsw vbias vvar gate_bias
 xcore ti_p ti_n ct_i tq_p tq_n ct_q outp outn vtail vgsw vbias vvar vtune b0 b1 b2 b3 vdd vss honquad_core
 
 * test-mode path
-* the Q buffer is a load twin of the I buffer, and a MIM on its output copies the divider's clock pin
-xbuf_i vdd vss ti_p ti_n test_en clk_i clock_buffer
-xbuf_q vdd vss tq_p tq_n test_en clk_q clock_buffer
-xdiv vdd vss clk_i test_en div8 tspc_div8
+* The path runs only while en is high too, so test_en alone draws no current while the cores are off. The Q buffer
+* is a load twin of the I buffer and takes the same enable, and a MIM on its output copies the divider's clock pin.
+xtest vdd vss en test_en test_on test_enable
+xbuf_i vdd vss ti_p ti_n test_on clk_i clock_buffer
+xbuf_q vdd vss tq_p tq_n test_on clk_q clock_buffer
+xdiv vdd vss clk_i test_on div8 tspc_div8
 xclk_q clk_q vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * estimated wire loads on the core's port nets
@@ -24,4 +26,5 @@ cw_outp outp vss 25f
 cw_outn outn vss 25f
 cw_clki clk_i vss 5f
 cw_clkq clk_q vss 5f
+cw_teston test_on vss 36f $ about 300 um on metal 2 across the core to both buffers and the divider
 .ends honquad

@@ -7,17 +7,18 @@ xcore_i ti_p ti_n tq_p tq_n vtail vgsw vtune vvar vss qvco_core
 xbank_i ti_p ti_n b0 b1 b2 b3 vdd vss band_bank
 xdbl_i ti_p ti_n outp ct_i vbias vdd vss doubler
 * centring capacitor
-* Two halves with their plates crossed, so each tank node carries one bottom plate.
-xfix_i1 ti_p ti_n sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-xfix_i2 ti_n ti_p sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+* Two halves with their plates crossed, so each tank node carries one bottom plate. 14.2 um halves put the trimmed
+* code near mid bank at tt and keep every corner and crossing on codes 2 to 13, with Magic's MIM overlap counted or not.
+xfix_i1 ti_p ti_n sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
+xfix_i2 ti_n ti_p sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
 
 * Q core
 * its coupling pair follows the I tank inverted, which sets the 90 degree relation
 xcore_q tq_p tq_n ti_n ti_p vtail vgsw vtune vvar vss qvco_core
 xbank_q tq_p tq_n b0 b1 b2 b3 vdd vss band_bank
 xdbl_q tq_p tq_n outn ct_q vbias vdd vss doubler
-xfix_q1 tq_p tq_n sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
-xfix_q2 tq_n tq_p sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2
+xfix_q1 tq_p tq_n sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
+xfix_q2 tq_n tq_p sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
 
 * tuning-line decoupling
 * holds vtune against the varactor wells' second-harmonic common-mode current

@@ -41,7 +41,7 @@ The analog cell honquad:
    * - test_en
      - in
      - CMOS
-     - High turns on both clock buffers and the divider
+     - High, while en is high, turns on both clock buffers and the divider
    * - b3, b2, b1, b0
      - in
      - CMOS, static

@@ -6,7 +6,7 @@ transistors, such as the count cosimulation and the trim table. It computes the 
 the tuning voltage through the tank equation, runs an amplitude-regulated oscillator at an eighth of that frequency,
 and derives from it the 2f output with its leaked fundamental and the prescaled div8 signal. Its parameters are
 fitted at each corner by the model bench against the extracted core, and the specification holds the model's
-frequency within 1% of the transistors at mid code (row model_agreement).
+frequency within 1% of the transistors at codes 5, 8 and 10 with 0.9 V tuning (row model_agreement).
 
 Using the model
 ---------------
@@ -25,7 +25,7 @@ The sign-off configuration loads build/model/honquad.osdi into every deck throug
 ``make check`` compiles the model before the sign-off, and the model and cosim benches use that build. Outside the sign-off you can also put ``osdi build/model/honquad.osdi`` into the .spiceinit of the run folder. Without parameters on the
 .model line the model takes its tt fit. For another corner, put the name=value pairs of model.param from the model
 bench's run folder at that corner (signoff sim ... model --corner slow) on the .model line. The same folder holds
-fit.json with the fit points, the model's and the transistors' frequencies, and the check at mid code.
+fit.json with the fit points and the check points, each with the model's and the transistors' frequencies.
 
 Ports
 -----
@@ -106,18 +106,20 @@ v_edge             V     10m                                    Width of the inp
 The fit
 -------
 
-The model bench (benches/model.py) runs the whole circuit of the lo bench on the extracted core at ten points, four
+The model bench (benches/model.py) runs the whole circuit of the lo bench on the extracted core at twelve points, four
 at a time, each a 36 ns run measured from 20 to 36 ns. Seven tuning voltages at code 0 (0.2, 0.6, 0.8, 0.9, 1.0, 1.2
 and 1.6 V) set the varactor's S, and code 15 at 0.2 and 1.6 V sets the bank. The fit searches v_var and w_var on a
 narrowing grid and solves c_fixed, c_lsb and c_var by least squares in relative capacitance at each grid point.
 l_tank is held, because only the product l_tank C is seen. The amplitude and the rejection are taken from the same
 nine runs.
 
-The bench then runs the model itself in ngspice at the nine fit points and at code 8, 0.9 V, and compares the model's
-output frequency with the transistors' at that point, which lies outside the fit. It prints the fit residuals of both
-the equation and the model in ngspice, and freq_error_pct. A fit from the two tuning ends alone would put the tank
-at the mean of their capacitances at 0.9 V, which misses the S as its step moves with the corner, so the shape is
-always fitted from the sweep.
+The bench then runs the model itself in ngspice at the nine fit points and at codes 5, 8 and 10 with 0.9 V tuning,
+which lie outside the fit, and freq_error_pct is the worst magnitude of the model's error against the transistors at
+those three codes. The fit's codes 0 and 15 set every bank bit alike, so a bank bit on a neighbour's pin shows only
+at the check codes, which set neighbouring bits unequal. The bench prints the fit residuals of both the equation and
+the model in ngspice, the model and the transistors at each check code, and freq_error_pct. A fit from the two
+tuning ends alone would put the tank at the mean of their capacitances at 0.9 V, which misses the S as its step
+moves with the corner, so the shape is always fitted from the sweep.
 
 ======  =================  ===================  ===============  =====================  ==============
 Corner  Fit residual, rms  Fit residual, worst  Model at code 8  Transistors at code 8  freq_error_pct
@@ -128,7 +130,8 @@ fast    0.110%             0.190%               2582.2 MHz       2573.7 MHz     
 ======  =================  ===================  ===============  =====================  ==============
 
 The code 8 columns are at 0.9 V. Each row comes from the bench model in the clean-clone CI run on commit c02d3db,
-with records of 36 ns measured from 20 ns.
+with records of 36 ns measured from 20 ns. That bench compared at code 8 alone, so its freq_error_pct is the code 8
+error.
 
 Long records
 ------------
@@ -148,6 +151,6 @@ Limits
   tuning (355 to 749 mV over the fit points at tt), and the rejection does not include mismatch.
 - The tanh is symmetric, while the varactor's S rises faster below its centre than it flattens above it. The fit
   residual stays within 0.21% at the fit points. Between them the model is compared with the transistors only at
-  code 8 and 0.9 V.
+  codes 5, 8 and 10 with 0.9 V tuning.
 - The model has no phase noise, no quadrature outputs, no rotation and no pulling by the load, and its start-up time
   is tau_amp's, not the transistors'.

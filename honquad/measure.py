@@ -50,6 +50,18 @@ def frequency(time, signal, start=None):
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])
 
 
+def drift_pct(time, signal, start=None):
+    """Frequency of the second half of the record from start over that of the first half, less one, in percent."""
+    crossings = rising_crossings(time, signal, start)
+    middle = 0.5 * ((time[0] if start is None else float(start)) + time[-1])
+    halves = [crossings[crossings < middle], crossings[crossings >= middle]]
+    for half in halves:
+        if len(half) < MIN_CROSSINGS // 2:
+            raise ValueError(f"{len(half)} rising crossings in a half record where at least {MIN_CROSSINGS // 2} are needed")
+    first, second = ((len(half) - 1) / (half[-1] - half[0]) for half in halves)
+    return (second / first - 1.0) * 100.0
+
+
 def phasor(time, signal, fundamental, order=1, start=None, stop=None):
     """Complex amplitude A exp(j phi) of the term A cos(2 pi order fundamental t + phi)."""
     time, signal = _window(time, signal, start, stop)

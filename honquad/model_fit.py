@@ -120,3 +120,15 @@ def error_pct(model_hz, reference_hz):
     if not (np.isfinite(model_hz) and np.isfinite(reference_hz)) or model_hz <= 0 or reference_hz <= 0:
         raise ValueError(f"frequencies must be positive and finite ({model_hz}, {reference_hz})")
     return abs(model_hz / reference_hz - 1) * 100
+
+
+def worst_error(model_hz, reference_hz):
+    """Index and magnitude (%) of the largest model error over paired model and reference frequencies."""
+    model_hz = np.asarray(model_hz, dtype=float)
+    reference_hz = np.asarray(reference_hz, dtype=float)
+    if model_hz.ndim != 1 or model_hz.shape != reference_hz.shape or model_hz.size == 0:
+        raise ValueError(f"model and reference frequencies must be two lists of one length ({model_hz.shape},"
+                         f" {reference_hz.shape})")
+    errors = [error_pct(model, reference) for model, reference in zip(model_hz, reference_hz)]
+    index = int(np.argmax(errors))
+    return index, float(errors[index])

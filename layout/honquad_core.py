@@ -867,6 +867,7 @@ def draw_qvco_core(layout):
 # Assembly
 
 CENTRE = 110.5
+CENTRING_SIDE = 14.2
 BANK_Y = 12.0
 CORE_Y = 64.0
 
@@ -1014,9 +1015,9 @@ def draw_honquad_core(layout, qvco, bank, doubler):
 
     # place the centring capacitors, two halves per tank with their plates crossed
     fix_y = core_top + 9.6
-    for x, bottom_bar, top_bar, tab in ((73.0, "n", "p", 5.0), (89.5, "p", "n", 11.0)):
-        for left in (x, flip(x + 13.2)):
-            mim(draw, left, fix_y, 13.2, 13.2)
+    for x, bottom_bar, top_bar, tab in ((72.0, "n", "p", 6.0), (89.5, "p", "n", 11.0)):
+        for left in (x, flip(x + CENTRING_SIDE)):
+            mim(draw, left, fix_y, CENTRING_SIDE, CENTRING_SIDE)
         low, high = bars[bottom_bar]
         both(MET3, x + 1.0, low + 0.2, x + 3.0, fix_y)
         both_via(x + 1.0, low + 0.2, x + 3.0, high - 0.2, 3, 5)

@@ -17,7 +17,7 @@ SCRIPT = ROOT / "benches" / "lo_post.py"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 NAMES = {
     "fout_ghz", "harmonic_ratio", "amplitude_mv", "fund_rejection_db",
-    "quadrature_error_deg", "rotation", "core_amp_i_mv", "core_amp_q_mv",
+    "quadrature_error_deg", "rotation", "core_amp_i_mv", "core_amp_q_mv", "drift_pct",
 }
 
 CORE_HZ = 1.2207e9

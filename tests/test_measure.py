@@ -160,3 +160,26 @@ def test_bad_input_fails(time):
         measure.frequency(time, signal, start=60e-9)
     with pytest.raises(ValueError, match="period"):
         measure.harmonic(time, signal, 1e6)
+
+
+def chirp(time, first, second, middle):
+    """A unit sine at first Hz up to middle and second Hz after it, continuous in phase."""
+    phase = np.where(time < middle, first * time, first * middle + second * (time - middle))
+    return np.sin(2 * np.pi * phase)
+
+
+@pytest.mark.parametrize("first, second", [(1.22e9, 1.2206e9), (1.2206e9, 1.22e9)])
+def test_drift_reads_the_step_between_halves(first, second):
+    time = np.linspace(30e-9, 60e-9, 30001)
+    drift = measure.drift_pct(time, chirp(time, first, second, 45e-9), 30e-9)
+    assert drift == pytest.approx((second / first - 1) * 100, abs=2e-4)
+
+
+def test_drift_of_a_steady_tone_is_nil(time):
+    assert abs(measure.drift_pct(time, tone(time, 0.4, 1.2207e9))) < 2e-4
+
+
+def test_drift_of_a_short_half_fails():
+    time = np.linspace(0, 6e-9, 6001)
+    with pytest.raises(ValueError):
+        measure.drift_pct(time, tone(time, 0.4, 1.0e9))

@@ -1,6 +1,7 @@
 """Tank fit of the behavioural model."""
 
 import importlib.util
+import json
 from pathlib import Path
 
 import numpy as np
@@ -37,21 +38,30 @@ def test_fit_recovers_known_tank():
     assert fit.w_var == pytest.approx(KNOWN.w_var, rel=1e-3)
 
 
-def test_fit_predicts_mid_code_outside_fit():
+def test_fit_predicts_check_codes_outside_fit():
     fit = model_fit.fit(*bench_data())
-    code, vtune = bench.CHECK_POINT
-    assert model_fit.error_pct(fit.output_hz(code, vtune), KNOWN.output_hz(code, vtune)) < 1e-3
+    for code, vtune in bench.CHECK_POINTS:
+        assert model_fit.error_pct(fit.output_hz(code, vtune), KNOWN.output_hz(code, vtune)) < 1e-3
 
 
-def test_check_point_is_outside_fit():
-    assert bench.CHECK_POINT not in bench.FIT_POINTS
-    assert bench.CHECK_POINT[0] not in {code for code, _vtune in bench.FIT_POINTS}
+def test_check_points_are_outside_fit():
+    fit_codes = {code for code, _vtune in bench.FIT_POINTS}
+    for point in bench.CHECK_POINTS:
+        assert point not in bench.FIT_POINTS
+        assert point[0] not in fit_codes
+
+
+def test_check_codes_set_each_bit_against_its_neighbours():
+    # A bit wired to a neighbour's pin must change the bank at some check code
+    codes = [code for code, _vtune in bench.CHECK_POINTS]
+    for bit in range(3):
+        assert any((code >> bit & 1) != (code >> (bit + 1) & 1) for code in codes)
 
 
 def test_tuning_ends_alone_miss_mid_tuning():
     # The mean of the two ends in 1/f^2 puts C(0.9 V) at the varactor's mid value, which is off when the step
     # lies above mid tuning, so the shape must come from the sweep
-    code, vtune = bench.CHECK_POINT
+    code, vtune = 8, 0.9
     ends = KNOWN.capacitance(code, [0.2, 1.6])
     mean_hz = 2 / (2 * np.pi * np.sqrt(KNOWN.l_tank * ends.mean()))
     assert model_fit.error_pct(mean_hz, KNOWN.output_hz(code, vtune)) > 1
@@ -112,6 +122,23 @@ def test_error_rejects_bad_frequencies(pair):
         model_fit.error_pct(*pair)
 
 
+def test_worst_error_picks_largest_magnitude_in_both_orders():
+    # 2% low at the first point, 0.5% high at the second and 1% high at the third
+    reference = np.array([2.50e9, 2.40e9, 2.45e9])
+    model = reference * np.array([0.98, 1.005, 1.01])
+    assert model_fit.worst_error(model, reference) == (0, pytest.approx(2.0, rel=1e-6))
+    assert model_fit.worst_error(model[::-1], reference[::-1]) == (2, pytest.approx(2.0, rel=1e-6))
+    assert model_fit.worst_error(model[1:], reference[1:]) == (1, pytest.approx(1.0, rel=1e-6))
+    assert model_fit.worst_error(model[2:0:-1], reference[2:0:-1]) == (0, pytest.approx(1.0, rel=1e-6))
+
+
+@pytest.mark.parametrize("pair", [([], []), ([2.4e9, 2.5e9], [2.4e9]), ([2.4e9, np.nan], [2.4e9, 2.5e9]),
+                                  ([2.4e9, 2.5e9], [2.4e9, 0.0]), ([[2.4e9]], [[2.4e9]])])
+def test_worst_error_rejects_bad_frequencies(pair):
+    with pytest.raises(ValueError):
+        model_fit.worst_error(*pair)
+
+
 def test_bench_fails_without_its_environment(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
@@ -122,3 +149,31 @@ def test_bench_fails_without_its_environment(monkeypatch, capsys):
 def test_bench_fails_on_a_missing_record(tmp_path):
     with pytest.raises(bench.whole.WholeError, match="ngspice failed on core_8_0.9V"):
         bench.transistors(tmp_path, tmp_path / "no_header.spice", tmp_path / "no_netlist.spice", 8, 0.9)
+
+
+def test_bench_judges_the_worst_check_point(tmp_path, monkeypatch, capsys):
+    # Transistors on the known tank, except code 10, which runs 2% high, and a model that follows the tank exactly
+    def transistors(_workdir, _header, _netlist, code, vtune):
+        hz = KNOWN.output_hz(code, vtune) * (1.02 if code == 10 else 1.0)
+        return hz, 0.5, 50.0
+
+    def model_output(_workdir, _osdi, parameters, points, _vdd):
+        tank = model_fit.TankFit(**{name: parameters[name] for name in model_fit.TankFit.__dataclass_fields__})
+        hz = np.array([tank.output_hz(code, vtune) for code, vtune in points])
+        return hz, hz
+
+    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice",
+                        "SIGNOFF_NETLIST": "netlist.spice", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+                        "SPICE_USERINIT_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(bench, "transistors", transistors)
+    monkeypatch.setattr(bench.model_run, "output_hz", model_output)
+    assert bench.main() == 0
+
+    record = json.loads((tmp_path / "fit.json").read_text())
+    assert [(check["code"], check["vtune"]) for check in record["check_points"]] == list(bench.CHECK_POINTS)
+    assert record["freq_error_pct"] == pytest.approx(100 * (1 - 1 / 1.02), rel=1e-4)
+    assert record["check_points"][1]["error_pct"] < 1e-3
+    output = capsys.readouterr().out
+    assert "worst check at code 10, 0.9 V" in output
+    assert f"freq_error_pct = {100 * (1 - 1 / 1.02):.4f}" in output

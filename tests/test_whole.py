@@ -41,3 +41,19 @@ def test_truncated_record_is_refused(tmp_path):
     path.write_bytes(path.read_bytes()[:-100])
     with pytest.raises(raw.RawError, match="truncated"):
         whole.record(path)
+
+
+@pytest.mark.parametrize("vtune, settled", [(0.2, False), (1.6, False), (0.9, True), (0.6, True)])
+def test_mid_tuning_is_recorded_after_the_settling(vtune, settled):
+    begin, stop = whole.window(vtune)
+    assert (begin, stop) == ((whole.SETTLED_START, whole.SETTLED_STOP) if settled else (whole.START, whole.STOP))
+    assert stop - begin > 15e-9
+
+
+def test_settled_record_reads_its_own_window(tmp_path):
+    path = write_record(tmp_path / "point.raw", stop=whole.SETTLED_STOP)
+    record = whole.record(path, whole.SETTLED_START, whole.SETTLED_STOP)
+    assert record["start"] == whole.SETTLED_START
+    assert record["core_hz"] == pytest.approx(1.2185e9, rel=1e-4)
+    with pytest.raises(whole.WholeError, match="before"):
+        whole.record(write_record(tmp_path / "short.raw"), whole.SETTLED_START, whole.SETTLED_STOP)

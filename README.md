@@ -26,7 +26,7 @@ by 8 for a counter, so that a tester can choose the band code.
 | vdd, vss | supply | 1.62 to 1.98 V | The one supply and the substrate ground |
 | iref | in | 20 uA, sunk by the bench | Reference current into the gate-bias mirror |
 | en | in | CMOS | High turns on the gate bias and both stacks |
-| test_en | in | CMOS | High turns on both clock buffers and the divider |
+| test_en | in | CMOS | High, while en is high, turns on both clock buffers and the divider |
 | b3, b2, b1, b0 | in | CMOS, static | Band code, b3 the MSB; a set bit adds capacitance and lowers the frequency |
 | vtune | in | 0.2 to 1.6 V | Varactor well voltage; a higher voltage raises the frequency |
 | ti_p, ti_n, ct_i | coil | about 0.8 V | I tank nodes and the I coil's centre tap (the I doubler's source) |
@@ -138,7 +138,8 @@ open items (the command that CI runs):
     make check
 
 `make tuning` sweeps the tuning curves into doc/tuning.rst, `make crossings` runs the shortest bench of each block
-at the crossings of the corners into doc/crossings.rst, `make trim-table` fits the model at each corner and writes
+at the crossings of the corners into doc/crossings.rst, `make trim-no-overlap` trims at fast and at the passives-low
+crossing with Magic's MIM overlap taken out of the extracted core into a section of the same file, `make trim-table` fits the model at each corner and writes
 doc/trim_table.rst, `make flow` runs the count logic through the OpenROAD flow, `make model` compiles the Verilog-A
 model into build/model, and `make datasheet` runs the benches behind the datasheet's plots and draws them into doc/
 (it needs matplotlib). The design review table is in doc/design_review.rst,
