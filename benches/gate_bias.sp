@@ -52,7 +52,8 @@ cw_outn outn 0 25f
 rdamp_i ti_p ti_n 30
 rdamp_q tq_p tq_n 30
 
-.nodeset v(vvar)=1.2
+* en is low at the operating point, so vvar starts at vss; a guess of 1.2 V overflowed the varactor model's cosh at slow
+.nodeset v(vvar)=0
 * run long enough for vvar, which charges the four varactor-gate networks
 * the stop lies off the grid of the largest step, as in lo
 .tran 0.1n 2.000003u
