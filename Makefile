@@ -73,7 +73,7 @@ datasheet: picture
 datasheet-plots:
 	$(PYTHON) benches/datasheet_plots.py $(RUNS) doc --commit $(COMMIT)
 
-# ramp the supply with en tied to it, at slow and fast, into build/power_on; about 15 minutes a corner
+# ramp the supply with en tied to it, at slow and fast side by side, into build/power_on; about 40 minutes
 power-on:
 	rm -rf build/power_on
 	signoff sim $(CONFIG) power_on --corner slow,fast --samples 0 --out build/power_on -j 2
@@ -118,10 +118,11 @@ LOW_SUPPLY_RUNS := slow_hot/gate_bias slow_hot/supply_step fast_low_supply/gate_
 	typical_hot_low_supply/gate_bias typical_hot_low_supply/supply_step \
 	sf_cold/gate_bias sf_hot/gate_bias fs_cold/gate_bias fs_hot/gate_bias
 
-# The low drive is the smallest core amplitude that lo measured at the crossings, 368 mV differential peak on the
-# extracted core (lo at slow_hot, make crossings on commit 2e89001), below the prescaler bench's own drive.
+# The low drive lies under the smallest core amplitude that lo measured at the crossings, 290.5 mV differential peak
+# on the extracted core (``signoff sim crossings/honquad_crossings.toml lo --corner slow_hot`` with the clamped ct
+# replica of commit f8b83c5 and the earlier 13.2 um centring halves), below the prescaler bench's own drive.
 ARGS_prescaler := --at fin=1.6e9
-ARGS_prescaler_low_drive := --at fin=1.6e9 --at ain=0.368
+ARGS_prescaler_low_drive := --at fin=1.6e9 --at ain=0.280
 ARGS_trim_no_overlap := --at mim_overlap=0
 
 crossings:

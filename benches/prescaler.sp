@@ -1,9 +1,9 @@
 Prescaler path from a tank-like differential sine
 .param fin=1.35e9
-* The smallest core amplitude that lo measured at any corner, 470 mV differential peak on the extracted core at fast
-* (signoff sim signoff/honquad.toml lo --corner fast --samples 0, 2026-12-23; 475 mV at tt, and slow reads the
-* largest on the schematic).
-.param ain=0.470
+* Under the smallest core amplitude of any code that the trim reads or selects at any corner, 219 mV differential
+* peak on the extracted core at code 4, 0.2 V, where the slow corner's trim holds its code at 1.62 V, 85 C
+* (signoff sim signoff/honquad.toml trim --corner tt,slow,fast on commit f8b83c5).
+.param ain=0.215
 
 * supply
 vdd vdd 0 {vdd}
