@@ -414,6 +414,79 @@ corner runs (a halved count), and a code whose frequency does not rise from 0.2 
 
 Test mode loads both tanks equally, so the trimmed frequency moves by less than 0.1% between test and normal mode.
 
+Supply current with en low
+--------------------------
+
+With en low the gate bias opens its mirror supply and clamps iref and every bias output to vss, so neither stack
+conducts. The clock buffers and the divider run only while test_en and en are both high (cell test_enable), so
+test_en alone turns nothing on. The supply current with en low is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pins
+     - tt
+     - slow
+     - fast
+   * - en low, test_en low
+     - 11.3 nA
+     - 0.27 nA
+     - 3.53 uA
+   * - en low, test_en high
+     - 11.3 nA
+     - 0.27 nA
+     - 3.53 uA
+
+The project's limit is 5 uA at every corner. The bench sinks 20 uA from iref, which the clamp returns from vss, so it
+is not part of these figures. Each figure is the mean current from vdd over 10 to 20 ns of a transient that starts
+at the operating point (bench shutdown, ``signoff sim signoff/honquad.toml shutdown --corner tt,slow,fast --samples
+0`` on the working tree of commit f8b83c5).
+
+Power-on with en tied to vdd
+----------------------------
+
+You can tie en to vdd. The core then starts by itself while the supply rises, and needs no enable edge. In the
+record below the supply rises from 0 V to its corner value in 2 us, en is tied to vdd through 1 kohm, test_en is
+low, the band code is 8 with its pins following the supply, and vtune is 0.9 V. The reference is modelled as a
+current that holds 20 uA once the supply passes 1.2 V and falls in proportion below it, sunk through an nfet
+mirror, which delivers 19.3 uA at slow and 20.1 uA at fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - Output at 90% of its final amplitude, from the start of the ramp
+     - 1875 ns
+     - 1865 ns
+   * - Output amplitude at the end, differential peak
+     - 587 mV
+     - 415 mV
+   * - Oscillating at the end
+     - yes
+     - yes
+   * - Peak supply current, mean over 5 ns
+     - 3.12 mA
+     - 3.52 mA
+   * - vbias at the end
+     - 1.359 V
+     - 1.262 V
+   * - vvar at the end
+     - 1.238 V
+     - 1.147 V
+   * - vtail at the end
+     - 0.812 V
+     - 0.741 V
+
+The output reaches 90% before the supply does, at about 1.5 V at slow and 1.84 V at fast. The biases move by less
+than 0.01 mV between the last two 100 ns of the record. At fast they lie within 2 mV of bench gate_bias, which holds
+the cores still (vbias 1.261 V, vvar 1.145 V, vtail 0.741 V, ``signoff sim signoff/honquad.toml gate_bias --corner
+fast --samples 0`` on the same tree). Bench gate_bias stopped with an ngspice error at slow on that tree, so slow has
+no such comparison. The record runs 600 ns past the ramp at a 20 ps step, because it reads no frequency. The figures
+come from ``make power-on`` (``signoff sim signoff/honquad.toml power_on --corner slow,fast --samples 0 -j 2``) on
+the working tree of commit f8b83c5, about 4,400 s of CPU for both corners.
+
 The drawn core
 --------------
 

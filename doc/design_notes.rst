@@ -302,3 +302,74 @@ The count bench on the whole circuit raised en 80 ns before the gate and kicked 
 replica vbias takes about 160 ns to settle, the kicked core decayed, and it had grown to only 0.65 mV by the time the
 gate closed (clean-clone CI on commit fc7c00e). en now rises 250 ns before the gate and the kick comes 100 ns after
 en.
+
+Bias headroom at low supply
+---------------------------
+
+vbias sits one doubler Vgs above the replica of the tank's DC level, and that replica was a long triode device gated
+from vbias. Its mobility falls as it warms, so the replica's ct rose by 0.14 V from -40 to 85 C at ss, and vbias
+reached 1.504 V at ss, 1.62 V, 85 C and 1.470 V at ff, 1.62 V, 85 C (bench gate_bias at those crossings, commit
+cceb884). The 60 uA mirror device then kept only 0.10 and 0.14 V and ran in triode, and a 50 mV supply step moved the
+output by 6.42 and 3.40 MHz there.
+
+A wide diode-connected device (W=32 L=1) now sits beside the triode. It conducts only once its threshold has fallen,
+from about 0 C up, and holds the replica's ct near 0.6 V from there, while the triode still sets ct at the cold end.
+The supply switch of the mirrors is three times wider, so it drops about 4 mV instead of 15 mV. An operating-point
+sweep of the gate bias alone at 1.62 V (tt, ss and ff at -40, 27 and 85 C, outside CI) gives at least 0.233 V across
+the vbias mirror device at -40 C and 0.222 V at 85 C, and 0.205 V at ss, 27 C, the least of all. The old replica gave
+0.099 V at ss, 85 C in the same sweep. ``make crossings`` records bench gate_bias at every process at 1.62 V, and row
+mirror_headroom holds the least drain-source voltage of the five mirror devices at every corner.
+
+The clamp lowers the tank's DC level when hot, so the switch pairs work nearer triode there, and the clamp's width is
+a trade between the mirror's headroom and the core's swing at ss, 1.62 V, 85 C. With the 13.2 um centring halves, lo
+at slow_hot read an output of 116.8 mV with a W=80 clamp, 154.5 mV with W=40 and 165.5 mV with W=32 (core 246, 281 and
+291 mV), against 272 mV on the old replica and the 150 mV row. W=32 was kept. On it, bench supply_step gives 0.91 MHz
+at fast_low_supply and 1.155 MHz at slow_hot (``signoff sim crossings/honquad_crossings.toml supply_step``), where the
+old replica gave 3.40 and 6.42 MHz.
+
+A pulse of en low for 30 to 100 ns emptied vvar through its clamp but left the vvar boost's delay charged, so vvar
+restarted without its boost. Both boost delays are now emptied by a small nfet while en is low, and bench gate_bias
+drops en for 50 ns at 1 us and prints vvar_restart_ns, the time vvar takes to come back within 2% of its final value.
+
+Frequency settling
+------------------
+
+A 1 us run of the whole circuit at tt, code 9, 0.9 V on commit cceb884 (bench settle, ``signoff sim
+signoff/honquad.toml settle --corner tt --at code=9``) settled at 2452.70 MHz and came within 0.05% of it 120 ns
+after the start kick. The trim and model window (20 to 36 ns) read 0.374% low and the lo window (30 to 60 ns) 0.249%
+low. As the swing grows, the push-push pair lifts ct by about 40 mV and the gate networks push vbias up by 11 mV,
+vgsw by 21 mV and vvar by 9 mV. The varactor gates take ct's rise through their MIMs. All of them give it back over
+30 to 60 ns, vvar last, and the output frequency follows the varactor gates at about 335 MHz/V.
+
+Three changes were tried on 250 ns runs at tt, code 9 (the run folder of that run, with the cell or the extracted
+netlist edited, and the sign-off's ngspice start-up file):
+
+- The clamped ct replica above lowers vbias's impedance, so vbias settles within about 40 ns instead of 100. The error
+  at 40 ns fell from -0.26% to -0.18% and at 100 ns to -0.053%. It was kept.
+- Varactor-gate networks of 7.35 kohm instead of 11 kohm gave -0.159% at 40 ns and -0.042% at 100 ns. Each network
+  loads the tank, and at 5.5 kohm start-up at slow had already taken 141 ns, so it was not kept.
+- Half the vvar decoupling (4 pF) changed nothing, because vvar's slow recovery comes from the four varactor-gate
+  networks hanging on it rather than from the capacitor.
+
+What remains is vvar and vgsw, which the gate networks push up as the swing grows and which recover through the
+multipliers' output resistance. Holding them several times stiffer would take several times their current, and the
+power row has about 0.4 mW to spare, so the frequency does not settle within 20 ns. The records are therefore started
+after the settling: lo measures from 100 to 130 ns, and the model bench and make tuning measure mid-tuning points
+from 100 to 116 ns. At the tuning ends the varactor's C-V is flat and the bias moves the core by about 0.01% (0.2 and
+1.6 V at fast, code 14, against 300 to 400 ns), so the trim and the model's end points keep 20 to 36 ns. Row
+frequency_drift on bench lo holds the core frequency's change between the two halves of the lo record to 0.03%, so a
+record that starts too early fails; lo at tt reads 0.016% (``signoff sim signoff/honquad.toml lo --corner tt``,
+commit f8b83c5). ``make settle`` records the settled frequency against each short window at codes 0, 8 and 15 and
+after a code step, at every corner, in Frequency settling.
+
+The later records cost CPU: each lo run grows by 70 ns and each mid-tuning model point by 80 ns.
+
+Band centring
+-------------
+
+On the extracted core the fast corner trimmed to code 14 of 15 and the ss crossing with low passives to code 15, and
+codes 0 to 6 were used nowhere. Taking Magic's MIM overlap out of the netlist ran the core 1.7 to 1.8% higher, which
+left fast on the last code. The centring MIM halves grew from 13.2 to 14.2 um, about 110 fF more across each tank, or
+2.6 codes. The trim at tt now selects code 7 with 40.2 MHz of margin (``signoff sim signoff/honquad.toml trim --corner
+tt``, commit f8b83c5). The trims at the other corners and crossings, and without the overlap, are recorded in the
+results table and in Corner crossings.

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit was sized, and a second reading of the plan and the specification added three
-cases (R2-1 to R2-3). A reading of the first circuit added the R3 cases. Each row gives the failing case, its severity, the fix in the design, and the test or run that
+cases (R2-1 to R2-3). A reading of the first circuit added the R3 cases, and a reading of the signed-off circuit the
+R4 cases. Each row gives the failing case, its severity, the fix in the design, and the test or run that
 covers it. A test that does not exist yet is named with the part that will bring it, and the part stands in
 signoff/pending.
 
@@ -150,3 +151,41 @@ signoff/pending.
        less the doubler's Vgs. The centring and output MIMs are two halves with their plates crossed.
      - Row tail_headroom on bench gate_bias; bench lo; rows prescaler_division, prescaler_division_highest and
        buffer_load_change; rows rotation_unique and rotation_frequency at tt, slow and fast; LVS of the drawn core.
+   * - R4-1
+     - The band sat high and leant on Magic's MIM overlap: fast trimmed to code 14 of 15, the ss crossing with low
+       passives to code 15, and without the overlap fast took the last code. Codes 0 to 6 were used nowhere.
+     - serious
+     - The centring MIM halves grew from 13.2 to 14.2 um, which moves the band by about 2.6 codes (Design failures,
+       Band centring).
+     - Rows band_coverage and held_coverage on bench trim at every corner; the trims at the passives crossings in
+       ``make crossings`` and without the overlap at fast and the passives-low crossing in ``make
+       trim-no-overlap``, both recorded in Corner crossings.
+   * - R4-2
+     - vbias rose with temperature, so the 60 uA mirror device kept 0.10 to 0.14 V at 1.62 V, 85 C, and a supply step
+       moved the output by 6.42 MHz at ss and 3.40 MHz at ff there.
+     - serious
+     - A wide diode beside the ct replica's triode holds the replica's ct from about 0 C up, and the mirrors' supply
+       switch is three times wider (Design failures, Bias headroom at low supply).
+     - Row mirror_headroom on bench gate_bias at every corner, and bench gate_bias and bench supply_step at 1.62 V for
+       tt, ss and ff at -40 and 85 C in ``make crossings``, judged against rows mirror_headroom and
+       supply_step_deviation.
+   * - R4-3
+     - Every frequency figure was read 0.25 to 0.6% low, before the bias settled after the start kick or a code step.
+     - serious
+     - The clamped replica settles vbias sooner, but vvar and vgsw still take about 50 ns, so lo and the mid-tuning
+       points of the model and the tuning curves are recorded from 100 ns (Design failures, Frequency settling).
+     - Row frequency_drift on bench lo at every corner; ``make settle`` at codes 0, 8 and 15 and through a code step at
+       every corner, recorded in Frequency settling.
+   * - R4-6
+     - The model was compared at code 8 only, so a slip on bank bits 0 to 2 moved nothing that was judged.
+     - serious
+     - The model bench compares at codes 5, 8 and 10 at 0.9 V and judges the worst.
+     - Row model_agreement, with the planted faults bank_bit_pin (bit 3 on b2) and bank_bit1_pin (bit 1 on b0).
+   * - R4-7
+     - Minor analog cases: a short low pulse of en left the vvar boost's delay charged, test_en with en low drew 0.80 to
+       1.28 mA, and the prescaler bench was driven above the smallest core amplitude.
+     - minor
+     - Both boost delays are emptied while en is low, the test path is enabled by test_en and en together, and the
+       prescaler bench is driven at the smallest core amplitude of the trim runs.
+     - Bench gate_bias with its 50 ns en pulse (vvar_restart_ns); row shutdown_current on bench shutdown at every
+       corner; rows prescaler_division and prescaler_division_highest.
