@@ -103,7 +103,7 @@ tuning:
 # doc/crossings.rst; use -j 2 at most, since the trim and the supply step each run two simulations at once
 CROSSINGS := crossings/honquad_crossings.toml
 CROSSING_DIR ?= build/crossings
-CROSSING_RUNS := slow_hot/lo slow_hot/startup slow_hot/prescaler_low_drive \
+CROSSING_RUNS = slow_hot/lo slow_hot/startup slow_hot/prescaler_low_drive \
 	fast_low_supply/lo fast_low_supply/startup fast_low_supply/prescaler fast_low_supply/prescaler_low_drive \
 	ss_passives_low/trim ss_passives_low/lo ff_passives_high/trim ff_passives_high/lo \
 	sf_cold/prescaler sf_hot/prescaler fs_cold/prescaler fs_hot/prescaler \

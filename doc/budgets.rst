@@ -41,9 +41,10 @@ names the run that set it, on the schematic.
      - The kit's cap_var_lvt gives 8.5 fF/um^2 at accumulation, and short fingers keep its well resistance low
    * - Centring capacitor
      - 0.6 pF a side
-     - two crossed halves of 13.2 x 13.2 um between the tank nodes (0.70 pF differential at tt)
-     - Sets code 9 nearest mid band at tt, 0.9 V on the extracted core, whose wiring and MIM plate overlap add about
-       0.4 pF a side (Design failures)
+     - two crossed halves of 14.2 x 14.2 um between the tank nodes (0.81 pF differential at tt)
+     - Puts the trimmed code at 7 at tt on the extracted core, whose wiring and MIM plate overlap add about 0.4 pF a
+       side, and keeps every corner and crossing on codes 2 to 13 (Design failures, Band centring). The 13.2 um halves
+       left fast on code 14 and the passives-low crossing on code 15.
    * - Core amplitude
      - 0.4 V differential peak
      - 0.436 V at tt and 0.418 V at fast (lo on the extracted core, CI run on commit c02d3db)
@@ -55,3 +56,8 @@ names the run that set it, on the schematic.
      - 0.59 mW at tt (bench gate_bias, commit 106943a)
      - The replica runs at 50 uA to settle the eight switch and coupling gates in time, the vbias replica at 60 uA to
        hold vbias against the supply, and vvar at 150 uA to settle the varactor gates within the start-up time
+   * - Tank DC level
+     - about 0.8 V at slow
+     - 0.57 V at tt and 0.55 V at ss, 1.62 V, 85 C (ct of bench gate_bias, commit f8b83c5)
+     - The ct replica is clamped so that the vbias mirror keeps 0.2 V at 1.62 V and 85 C; the switch pairs then work
+       nearer triode when hot (Design failures, Bias headroom at low supply)

@@ -360,7 +360,8 @@ from 100 to 116 ns. At the tuning ends the varactor's C-V is flat and the bias m
 frequency_drift on bench lo holds the core frequency's change between the two halves of the lo record to 0.03%, so a
 record that starts too early fails; lo at tt reads 0.016% (``signoff sim signoff/honquad.toml lo --corner tt``,
 commit f8b83c5). ``make settle`` records the settled frequency against each short window at codes 0, 8 and 15 and
-after a code step, at every corner, in Frequency settling.
+after a code step, at every corner, in doc/settling.rst. Its runs on this circuit were started beside a CI run and
+timed out, so that record and the settling after a code step are still open (signoff/pending).
 
 The later records cost CPU: each lo run grows by 70 ns and each mid-tuning model point by 80 ns.
 
@@ -370,6 +371,7 @@ Band centring
 On the extracted core the fast corner trimmed to code 14 of 15 and the ss crossing with low passives to code 15, and
 codes 0 to 6 were used nowhere. Taking Magic's MIM overlap out of the netlist ran the core 1.7 to 1.8% higher, which
 left fast on the last code. The centring MIM halves grew from 13.2 to 14.2 um, about 110 fF more across each tank, or
-2.6 codes. The trim at tt now selects code 7 with 40.2 MHz of margin (``signoff sim signoff/honquad.toml trim --corner
-tt``, commit f8b83c5). The trims at the other corners and crossings, and without the overlap, are recorded in the
-results table and in Corner crossings.
+2.6 codes. On commit f8b83c5 the trim selects code 7 at tt (40.2 MHz of margin), code 4 at slow and code 11 at fast
+(``signoff sim signoff/honquad.toml trim``), code 12 at ss_passives_low and code 4 at ff_passives_high (``make
+crossings``), and without the overlap code 13 at fast and at ss_passives_low (``make trim-no-overlap``), each with at
+least 24 MHz of margin (Corner crossings).

@@ -107,7 +107,9 @@ The fit
 -------
 
 The model bench (benches/model.py) runs the whole circuit of the lo bench on the extracted core at twelve points, four
-at a time, each a 36 ns run measured from 20 to 36 ns. Seven tuning voltages at code 0 (0.2, 0.6, 0.8, 0.9, 1.0, 1.2
+at a time. The points at 0.2 and 1.6 V run 36 ns and are measured from 20 ns, where the varactor's C-V is flat; the
+others run 116 ns and are measured from 100 ns, once the bias has settled after the start kick (Design failures,
+Frequency settling). Seven tuning voltages at code 0 (0.2, 0.6, 0.8, 0.9, 1.0, 1.2
 and 1.6 V) set the varactor's S, and code 15 at 0.2 and 1.6 V sets the bank. The fit searches v_var and w_var on a
 narrowing grid and solves c_fixed, c_lsb and c_var by least squares in relative capacitance at each grid point.
 l_tank is held, because only the product l_tank C is seen. The amplitude and the rejection are taken from the same
