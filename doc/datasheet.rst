@@ -127,7 +127,9 @@ capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low).
 Results
 -------
 
-Every figure comes from one clean-clone CI run (``HOME=$(mktemp -d) CI=true bash .ci/run``) on commit c02d3db.
+Every figure below comes from one clean-clone CI run (``HOME=$(mktemp -d) CI=true bash .ci/run``) on commit c02d3db,
+before the ct replica was clamped and the band re-centred. The README's results table gives the figures of the
+clean-clone CI run on commit c7b0b7d, which replace these.
 "Extracted" means the drawn core as Magic extracts it (capacitance only), with the gate bias, the clock buffers and
 the divider as schematics with estimated wire loads. "Schematic" means a bench of the buffer and divider alone,
 driven from a 300 ohm sine. "Model" means the Verilog-A model fitted on the extracted core at that corner, and

@@ -325,7 +325,9 @@ a trade between the mirror's headroom and the core's swing at ss, 1.62 V, 85 C. 
 at slow_hot read an output of 116.8 mV with a W=80 clamp, 154.5 mV with W=40 and 165.5 mV with W=32 (core 246, 281 and
 291 mV), against 272 mV on the old replica and the 150 mV row. W=32 was kept. On it, bench supply_step gives 0.91 MHz
 at fast_low_supply and 1.155 MHz at slow_hot (``signoff sim crossings/honquad_crossings.toml supply_step``), where the
-old replica gave 3.40 and 6.42 MHz.
+old replica gave 3.40 and 6.42 MHz. The lower tank level also costs phase noise: the clean-clone CI run on commit
+c7b0b7d gives -103.4, -104.8 and -102.0 dBc/Hz at tt, slow and fast against -104.55, -106.00 and -104.24 dBc/Hz on
+commit c02d3db, and an output amplitude of 381 mV at fast against 501 mV. Start-up at slow reads 125.0 ns.
 
 A pulse of en low for 30 to 100 ns emptied vvar through its clamp but left the vvar boost's delay charged, so vvar
 restarted without its boost. Both boost delays are now emptied by a small nfet while en is low, and bench gate_bias

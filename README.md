@@ -53,7 +53,7 @@ logic, and doc/model.rst the Verilog-A model.
 ## Results
 
 The figures come from one clean-clone CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`, which runs `make check`) on
-commit c02d3db, 2026-12-23, at the kit's corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, res and cap high; fast:
+commit c7b0b7d, 2026-12-24, at the kit's corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, res and cap high; fast:
 ff, 1.98 V, 85 C, res and cap low). Every transistor row simulates the extracted drawn core (capacitance only) with
 the gate bias, the clock buffers and the divider as schematics with estimated wire loads. signoff labels such rows
 "met on the schematic", because those blocks have no layout. The model rows run the Verilog-A model fitted on the
@@ -61,21 +61,21 @@ extracted core, and the logic rows run the RTL and its routed netlist.
 
 | Figure | Limit | tt | slow | fast | Simulated on | Bench |
 |---|---|---|---|---|---|---|
-| Output frequency at 0.9 V, chosen code | 2.400 to 2.4835 GHz at tt | 2.4464 GHz (code 9) |  |  | extracted | lo |
-| Band coverage margin of the trimmed code | at least 0 MHz | 42.7 MHz (code 10) | 37.3 MHz (code 7) | 43.2 MHz (code 14) | extracted | trim |
-| Coverage of the code trimmed at 27 C, 1.8 V and held | at least 0 MHz | 40.5 MHz (code 10) | 33.6 MHz (code 7) | 43.1 MHz (code 14) | extracted | trim |
-| Output over I core frequency | 1.999 to 2.001 | 1.9999 | 1.9999 | 1.9999 | extracted | lo |
-| Output amplitude, differential peak | at least 150 mV | 589 mV | 591 mV | 501 mV | extracted | lo |
-| Drawn core alone: output amplitude | at least 150 mV | 607 mV | 639 mV | 622 mV | extracted | core |
-| Fundamental rejection, worst of 10 samples | at least 20 dB | 44.4 dB | 43.2 dB | 44.1 dB | extracted | lo, mismatch |
-| Quadrature error, worst of 10 samples | at most 5 deg | 2.47 deg | 2.59 deg | 2.42 deg | extracted | lo, mismatch |
-| Start-up to 90% amplitude | at most 150 ns at slow |  | 115.1 ns |  | extracted | startup |
-| Prescaler ratio at 1.0 and 1.35 GHz | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | schematic | prescaler |
-| Prescaler ratio at 1.6 GHz | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | schematic | prescaler |
-| Supply power, normal mode | at most 6.5 mW at tt | 6.12 mW |  |  | extracted | lo |
-| Model against the extracted core at code 8, 0.9 V | at most 1% | 0.131% | 0.121% | 0.332% | model | model |
-| Decoded count around the model, 16-cycle gate | at most 2 counts at tt | 0.035 counts |  |  | model and RTL | cosim |
-| Decoded count on the whole circuit, 2-cycle gate | at most 1 count | 0.01 counts | 0.12 counts | 0.19 counts | extracted and RTL | testmode_count |
+| Output frequency at 0.9 V, chosen code | 2.400 to 2.4835 GHz at tt | 2.4616 GHz (code 6) |  |  | extracted | lo |
+| Band coverage margin of the trimmed code | at least 0 MHz | 40.2 MHz (code 7) | 42.0 MHz (code 4) | 45.9 MHz (code 11) | extracted | trim |
+| Coverage of the code trimmed at 27 C, 1.8 V and held | at least 0 MHz | 38.3 MHz (code 7) | 41.1 MHz (code 4) | 43.9 MHz (code 11) | extracted | trim |
+| Output over I core frequency | 1.999 to 2.001 | 2.0000 | 2.0000 | 2.0000 | extracted | lo |
+| Output amplitude, differential peak | at least 150 mV | 589 mV | 633 mV | 381 mV | extracted | lo |
+| Drawn core alone: output amplitude | at least 150 mV | 497 mV | 591 mV | 387 mV | extracted | core |
+| Fundamental rejection, worst of 10 samples | at least 20 dB | 47.0 dB | 46.3 dB | 44.9 dB | extracted | lo, mismatch |
+| Quadrature error, worst of 10 samples | at most 5 deg | 2.46 deg | 3.10 deg | 1.62 deg | extracted | lo, mismatch |
+| Start-up to 90% amplitude | at most 150 ns at slow |  | 125.0 ns |  | extracted | startup |
+| Prescaler ratio at 1.0 and 1.35 GHz, 215 mV drive | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | schematic | prescaler |
+| Prescaler ratio at 1.6 GHz, 215 mV drive | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | schematic | prescaler |
+| Supply power, normal mode | at most 6.5 mW at tt | 6.08 mW |  |  | extracted | lo |
+| Model against the extracted core, worst of codes 5, 8 and 10 at 0.9 V | at most 1% | 0.231% | 0.048% | 0.350% | model | model |
+| Decoded count around the model, 16-cycle gate | at most 2 counts at tt | 0.18 counts |  |  | model and RTL | cosim |
+| Decoded count on the whole circuit, 2-cycle gate | at most 1 count | 0.14 counts | 0.76 counts | 0.004 counts | extracted and RTL | testmode_count |
 | Failed checks of the logic testbench | 0 | 0 |  |  | RTL | logic |
 | Outputs unknown after reset | 0 | 0 |  |  | RTL | logic |
 | Setup slack, slow Liberty corner | at least 0 ns | 1.398 ns |  |  | routed | flow |
@@ -83,23 +83,27 @@ extracted core, and the logic rows run the RTL and its routed netlist.
 | Setup slack, fast Liberty corner | at least 0 ns | 3.921 ns |  |  | routed | flow |
 | Hold slack, fast Liberty corner | at least 0 ns | 0.126 ns |  |  | routed | flow |
 | Routing and DRC violations of the logic | 0 | 0 |  |  | routed | flow |
-| Phase noise at 1 MHz, estimate from .noise (stretch) | at most -105 dBc/Hz | -104.55 | -106.00 | -104.24 | extracted | noise |
-| FOM, estimate (stretch) | at most -166 dBc/Hz | -164.5 | -166.3 | -163.9 | extracted | noise |
-| Output spread between the two starts, same rotation | at most 1 MHz | 0.41 MHz | 0.35 MHz | 0.28 MHz | extracted | rotation |
-| Test mode: core over div8, worst of codes 0, 8 and 15 | 7.99 to 8.01 | 8.0014 | 8.0014 | 8.0012 | extracted | testmode |
-| Test mode: pull of the core frequency | at most 0.1% | 0.029% | 0.017% | 0.041% | extracted | testmode |
-| Stack current rise when oscillating | at most 10% | 2.0% | 3.6% | 1.3% | extracted | lo |
-| Tail headroom of the quiescent stack | at least 0.15 V | 0.219 V | 0.163 V | 0.269 V | extracted | gate_bias |
+| Phase noise at 1 MHz, estimate from .noise (stretch) | at most -105 dBc/Hz | -103.4 | -104.8 | -102.0 | extracted | noise |
+| FOM, estimate (stretch) | at most -166 dBc/Hz | -163.0 | -164.8 | -161.4 | extracted | noise |
+| Output spread between the two starts, same rotation | at most 1 MHz | 0.41 MHz | 0.30 MHz | 0.32 MHz | extracted | rotation |
+| Test mode: core over div8, worst of codes 0, 8 and 15 | 7.99 to 8.01 | 7.999 | 7.998 | 7.999 | extracted | testmode |
+| Test mode: pull of the core frequency | at most 0.1% | 0.029% | 0.017% | 0.038% | extracted | testmode |
+| Stack current rise when oscillating | at most 10% | 1.5% | 2.8% | 0.7% | extracted | lo |
+| Core frequency drift between the halves of the lo record | at most 0.03% | 0.016% | 0.023% | 0.008% | extracted | lo |
+| Tail headroom of the quiescent stack | at least 0.15 V | 0.212 V | 0.160 V | 0.252 V | extracted | gate_bias |
+| Least drain-source voltage of a gate-bias mirror device | at least 0.2 V | 0.450 V | 0.244 V | 0.715 V | extracted | gate_bias |
 | Tank load change between modes, each side | at most 6 fF | 2.34 fF | 1.73 fF | 2.99 fF | schematic | buffer_load |
-| Peak output deviation after a 50 mV, 1 ns supply step | at most 2 MHz | 1.33 MHz | 1.61 MHz | 1.14 MHz | extracted | supply_step |
-| Static supply pushing at code 9, 0.9 V | none | -7.5 MHz/V | -7.9 MHz/V | -6.2 MHz/V | extracted | supply_step |
+| Peak output deviation after a 50 mV, 1 ns supply step | at most 2 MHz | 1.01 MHz | 1.21 MHz | 0.81 MHz | extracted | supply_step |
+| Static supply pushing, 0.9 V tuning | none | -6.9 MHz/V | -7.3 MHz/V | -5.4 MHz/V | extracted | supply_step |
+| Supply current with en low, worse of test_en low and high | at most 5 uA | 0.011 uA | 0.0003 uA | 3.53 uA | extracted | shutdown |
 
 In that run the whole circuit's sign-off (signoff/honquad.toml) ends SIGNOFF PASS, with every row met at every
 corner. The drawn core's row comes from signoff/honquad_core.toml in the same run, which ends SIGNOFF OPEN on one
 tool row (Magic's licon.16 on the varactor gates). An empty cell means the row is judged only at the corner shown.
 The stretch rows, which gate nothing, miss where the table shows. What is not met is listed, with its reason, in
-signoff/pending. The corner crossings are recorded in doc/crossings.rst (on an earlier gate bias), and the
-datasheet, doc/datasheet.rst, gives the same figures with plots.
+signoff/pending. The lower tank level of the clamped ct replica costs about 1 to 2 dB of the phase-noise estimate
+against commit c02d3db. The corner crossings are recorded in doc/crossings.rst, and the datasheet, doc/datasheet.rst,
+gives the figures of the results table of commit c02d3db with plots; its new sections name their own runs.
 
 ## The drawn core
 
