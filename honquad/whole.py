@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from honquad import measure, raw, spice
+from honquad import measure, raw, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -18,7 +18,7 @@ START = 20e-9
 STOP = 36.003e-9
 SETTLED_START = 100e-9
 SETTLED_STOP = 116.003e-9
-TUNING_ENDS = (0.2, 1.6)
+TUNING_ENDS = (trim.VTUNE_LOW, trim.VTUNE_HIGH)
 
 TANKS = {"I": ("v(ti_p)", "v(ti_n)"), "Q": ("v(tq_p)", "v(tq_n)")}
 OUTPUT = ("v(outp)", "v(outn)")
