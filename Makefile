@@ -93,10 +93,11 @@ settle:
 		--command "signoff sim $(CONFIG) settle --corner $(CORNERS) --samples 0 --at code=0,8,15, and again with $(SETTLE_STEP)" \
 		> doc/settling.rst
 
-# sweep the tuning curves at codes 0, 8 and 15 and record them in doc/tuning.rst
+# sweep the tuning curves at codes 0, 8 and 15 and record them in doc/tuning.rst; each point runs 116 ns so that the
+# bias settles before its record, so the curves take every 0.2 V
 tuning:
 	signoff sim $(CONFIG) tuning --corner $(CORNERS) --at code=0,8,15 \
-		--at vtune=0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2,1.3,1.4,1.5,1.6 --out build/tuning -j $(JOBS)
+		--at vtune=0.2,0.4,0.6,0.8,1.0,1.2,1.4,1.6 --out build/tuning -j $(JOBS)
 	$(PYTHON) benches/tuning_table.py build/tuning $$(git rev-parse --short HEAD) > doc/tuning.rst
 
 # run the shortest bench of each block once at the crossings of the corners, outside CI, and record them in

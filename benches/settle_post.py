@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from honquad import measure, raw, runs  # noqa: E402
+from honquad import measure, raw, runs, whole  # noqa: E402
 
 RAW_FILE = "settle.raw"
 TANK_I = ("v(ti_p)", "v(ti_n)")
@@ -20,8 +20,11 @@ TOLERANCE_PCT = 0.05
 WINDOW = 10e-9
 SETTLED_SPAN = 100e-9
 
-# The short records of the other benches, as (name, start, stop)
-RECORDS = (("trim_model", 20e-9, 36e-9), ("lo", 30e-9, 60e-9))
+# The records of the other benches, as (name, start, stop): the tuning ends of trim and model, their mid-tuning points
+# and lo's record, which benches/lo.sp sets
+LO_RECORD = (100e-9, 130e-9)
+RECORDS = (("short", whole.START, whole.STOP), ("settled", whole.SETTLED_START, whole.SETTLED_STOP),
+           ("lo", *LO_RECORD))
 
 
 def window_frequencies(time, signal, start, stop, width=WINDOW):

@@ -361,9 +361,14 @@ from 100 to 116 ns. At the tuning ends the varactor's C-V is flat and the bias m
 1.6 V at fast, code 14, against 300 to 400 ns), so the trim and the model's end points keep 20 to 36 ns. Row
 frequency_drift on bench lo holds the core frequency's change between the two halves of the lo record to 0.03%, so a
 record that starts too early fails; lo at tt reads 0.016% (``signoff sim signoff/honquad.toml lo --corner tt``,
-commit f8b83c5). ``make settle`` records the settled frequency against each short window at codes 0, 8 and 15 and
-after a code step, at every corner, in doc/settling.rst. Its runs on this circuit were started beside a CI run and
-timed out, so that record and the settling after a code step are still open (signoff/pending).
+commit f8b83c5). ``make settle`` on commit 67d49da (Settling record) ran 1 us at codes 0, 8 and 15 at tt, slow and fast. The core
+came within 0.05% of its settled value 60 to 90 ns after the kick at code 15, 90 to 120 ns at code 8 and 140 to 170
+ns at code 0, where the varactor is the largest share of the tank, and 80 to 130 ns after a code step from 15 to 0.
+At 0.9 V the 100 to 116 ns window reads 0.021 to 0.035% low at code 15, 0.038 to 0.065% at code 8 and 0.079 to
+0.139% at code 0, and lo's 100 to 130 ns window a little less. The model's code-0 points therefore carry up to about
+0.14% of settling, against the 1% of row model_agreement, and the codes that lo selects (4 to 11) lie nearer code 8.
+The runs of slow and fast were split over two commands to finish sooner, and the post script was rerun on the tt and
+code-step records after its windows were brought up to date, with the same raw files.
 
 The later records cost CPU: each lo run grows by 70 ns and each mid-tuning model point by 80 ns.
 

@@ -175,7 +175,7 @@ signoff/pending.
      - The clamped replica settles vbias sooner, but vvar and vgsw still take about 50 ns, so lo and the mid-tuning
        points of the model and the tuning curves are recorded from 100 ns (Design failures, Frequency settling).
      - Row frequency_drift on bench lo at every corner; ``make settle`` at codes 0, 8 and 15 and through a code step at
-       every corner, whose record on this circuit is still open (signoff/pending).
+       every corner, recorded on commit 67d49da (Settling record). Settling within 20 ns stays open (signoff/pending).
    * - R4-6
      - The model was compared at code 8 only, so a slip on bank bits 0 to 2 moved nothing that was judged.
      - serious

@@ -34,14 +34,15 @@ def test_settling_time_and_record_errors(tmp_path):
     assert figures["fout_settled_mhz"] == pytest.approx(2 * CORE_HZ * 1e-6, rel=1e-5)
     # 0.4% decays to 0.05% after TAU ln 8, about 83 ns, read on 10 ns windows
     assert 75 <= figures["start_settle_ns"] <= 95
-    assert figures["trim_model_error_pct"] == pytest.approx(-0.4 * np.exp(-28e-9 / TAU), rel=0.1)
-    assert figures["lo_error_pct"] == pytest.approx(-0.4 * np.exp(-45e-9 / TAU), rel=0.1)
+    assert figures["short_error_pct"] == pytest.approx(-0.4 * np.exp(-28e-9 / TAU), rel=0.1)
+    assert figures["settled_error_pct"] == pytest.approx(-0.4 * np.exp(-108e-9 / TAU), rel=0.1)
+    assert figures["lo_error_pct"] == pytest.approx(-0.4 * np.exp(-115e-9 / TAU), rel=0.1)
 
 
 def test_a_rising_start_reads_a_positive_error(tmp_path):
     figures = settle_post.settle_figures(settling_record(tmp_path / "settle.raw", offset=0.004),
                                          report=lambda line: None)
-    assert figures["trim_model_error_pct"] > 0.1
+    assert figures["short_error_pct"] > 0.1
 
 
 def test_code_step_is_timed_from_the_step(tmp_path):
