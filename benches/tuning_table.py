@@ -62,9 +62,7 @@ def main(out, commit):
             values = [codes[code][vtune] for vtune in tunings]
             rising = all(later > earlier for earlier, later in zip(values, values[1:]))
             # interpolate 0.9 V where the sweep steps past it
-            middle = codes[code].get(0.9)
-            if middle is None:
-                middle = float(np.interp(0.9, tunings, values))
+            middle = float(np.interp(0.9, tunings, values))
             share = (values[-1] - middle) / (values[-1] - values[0])
             span = (values[-1] - values[0]) / values[len(values) // 2] * 100
             print(f"- code {code}: {'monotonic' if rising else 'not monotonic'}, range {span:.1f}% of f, "
