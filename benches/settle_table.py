@@ -6,16 +6,18 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import settle_post  # noqa: E402
+
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
 CONDITION = re.compile(r"^(?P<corner>[a-z]+)_code_(?P<code>[\d.]+)")
 
 START_COLUMNS = (
     ("fout_settled_mhz", "Settled output (MHz)", "{:.2f}"),
     ("start_settle_ns", "Within 0.05% after (ns)", "{:.0f}"),
-    ("short_error_pct", "20 to 36 ns (%)", "{:+.3f}"),
-    ("settled_error_pct", "100 to 116 ns (%)", "{:+.3f}"),
-    ("lo_error_pct", "100 to 130 ns (%)", "{:+.3f}"),
-)
+) + tuple((f"{name}_error_pct", f"{start * 1e9:.0f} to {stop * 1e9:.0f} ns (%)", "{:+.3f}")
+          for name, start, stop in settle_post.RECORDS)
 STEP_COLUMNS = (
     ("fout_step_settled_mhz", "Settled at code 0 (MHz)", "{:.2f}"),
     ("step_settle_ns", "Within 0.05% after the step (ns)", "{:.0f}"),
