@@ -25,6 +25,11 @@ module honquad_count #(
   // Gate close to capture, enough for both synchronisers and the last carry with div8 above 20 MHz
   localparam int SETTLE_CYCLES = 4;
 
+  // The gate's return is taken only up to the third clk_ref edge after the gate opens. That is its latency through
+  // both synchronisers when div8 makes two edges in the first cycle, so a div8 that starts later reads dead.
+  localparam int RETURN_WINDOW = 3;
+  localparam int WINDOW_BITS = $clog2(RETURN_WINDOW + 1);
+
   typedef enum logic [2:0] {
     IDLE,
     PREPARE,
@@ -93,21 +98,26 @@ module honquad_count #(
   logic start_last;
   logic [1:0] return_sync;
   logic return_last;
+  logic start_synced;
+  logic return_synced;
   logic start_edge;
   logic returned;
 
-  assign start_edge = start_sync[1] & ~start_last;
-  assign returned = return_sync[1] & ~return_last;
+  assign start_synced = start_sync[1];
+  assign return_synced = return_sync[1];
+  assign start_edge = start_synced & ~start_last;
+  assign returned = return_synced & ~return_last;
 
   // Sequence the measurement
   state_t state;
   logic [TIMER_BITS-1:0] timer;
+  logic [WINDOW_BITS-1:0] return_window;
   logic alive_seen;
   logic alive;
   logic [FRAME_BITS-1:0] frame;
 
   // The count is read only once it has stopped moving, and is zero when div8 was not seen
-  assign alive = alive_seen & ~return_sync[1];
+  assign alive = alive_seen & ~return_synced;
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) begin
@@ -117,6 +127,7 @@ module honquad_count #(
       return_last <= 1'b0;
       state <= IDLE;
       timer <= '0;
+      return_window <= '0;
       gate <= 1'b0;
       alive_seen <= 1'b0;
       frame <= '0;
@@ -124,29 +135,36 @@ module honquad_count #(
       done <= 1'b0;
     end else begin
       start_sync <= {start_sync[0], start};
-      start_last <= start_sync[1];
-      return_sync <= {return_sync[0], gate_sync[1]};
-      return_last <= return_sync[1];
+      start_last <= start_synced;
+      return_sync <= {return_sync[0], counting};
+      return_last <= return_synced;
 
       if (start_edge) begin
         state <= PREPARE;
         timer <= TIMER_BITS'(PREPARE_CYCLES - 1);
+        return_window <= '0;
         gate <= 1'b0;
         alive_seen <= 1'b0;
         frame <= '0;
         sdo_valid <= 1'b0;
         done <= 1'b0;
       end else begin
+        // Take the return in its window only, whether the gate is still open or not
+        if (return_window != 0) begin
+          return_window <= return_window - 1'b1;
+          if (returned) alive_seen <= 1'b1;
+        end
+
         case (state)
           PREPARE:
           if (timer == 0) begin
             state <= GATE;
             timer <= TIMER_BITS'(GATE_CYCLES - 1);
+            return_window <= WINDOW_BITS'(RETURN_WINDOW);
             gate <= 1'b1;
           end else timer <= timer - 1'b1;
 
           GATE: begin
-            if (returned) alive_seen <= 1'b1;
             if (timer == 0) begin
               state <= SETTLE;
               timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
@@ -154,9 +172,7 @@ module honquad_count #(
             end else timer <= timer - 1'b1;
           end
 
-          // A gate of a few cycles closes before its return comes back, so the return still counts here
           SETTLE: begin
-            if (returned) alive_seen <= 1'b1;
             if (timer == 0) begin
               state <= SHIFT;
               timer <= TIMER_BITS'(FRAME_BITS - 1);
