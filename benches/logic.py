@@ -11,8 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "honquad_count.sv"
 TESTS = (
-    ("testbench", ROOT / "tb" / "honquad_count_tb.sv", "failures"),
-    ("reset test", ROOT / "tb" / "honquad_count_reset_tb.sv", "unknown_outputs"),
+    ("testbench", ROOT / "tb" / "honquad_count_tb.sv", ("failures",)),
+    ("reset test", ROOT / "tb" / "honquad_count_reset_tb.sv", ("unknown_outputs", "unknown_registers")),
 )
 
 
@@ -46,17 +46,18 @@ def main():
             raise BenchError(f"{tool} is not on PATH")
 
     figures = {}
-    for title, source, name in TESTS:
+    for title, source, names in TESTS:
         print(f"{title}: {source.relative_to(ROOT)}", flush=True)
         image = work / (source.stem + ".vvp")
         run(["iverilog", "-g2012", "-Wall", "-o", image, RTL, source], work)
         output = run(["vvp", "-n", image], work)
 
-        # Echo the run, then give its figure once
+        # Echo the run, then give its figures once
         for line in output.splitlines():
-            if not re.match(rf"^{name} = ", line):
+            if not any(re.match(rf"^{name} = ", line) for name in names):
                 print(f"  {line}")
-        figures[name] = figure(output, name)
+        for name in names:
+            figures[name] = figure(output, name)
 
     for name, value in figures.items():
         print(f"{name} = {value}")
