@@ -52,6 +52,7 @@ def test_div8_swings_rail_to_rail(running):
 def test_div8_low_out_of_test_mode(osdi, tmp_path):
     plot = model_run.simulate(tmp_path, osdi, PARAMETERS, POINTS[:1], VDD, test=False)
     assert np.ptp(plot["v(outp0)"] - plot["v(outn0)"]) > 1.0
+    assert np.max(np.abs(plot["v(div0)"])) < 1e-3
 
 
 def test_no_oscillation_without_enable(osdi, tmp_path):
