@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = Path("sky130hd") / "honquad_count" / "base"
 CORNERS = ("slow", "fast")
+CLOCK_GROUPS = ("div8", "clk_ref")
 
 
 class BenchError(Exception):
@@ -27,30 +28,55 @@ def read(path):
 def corner_slacks(text):
     """{(corner, 'max' or 'min'): worst slack over the path groups} from the flow's corner report."""
     slacks = {}
+    setup_lines = None
     key = None
     for line in text.splitlines():
         line = line.strip()
-        if not line or line.startswith("Group") or set(line) == {"-"}:
+        if line == "check_setup":
+            if setup_lines is not None:
+                raise BenchError("the corner report holds check_setup twice")
+            setup_lines, key = [], None
             continue
         heading = re.fullmatch(r"corner (\w+) (max|min)", line)
         if heading:
             key = (heading.group(1), heading.group(2))
             if key in slacks:
                 raise BenchError(f"corner {key[0]} {key[1]} is reported twice")
-            slacks[key] = []
+            slacks[key] = {}
             continue
-        row = re.fullmatch(r"(\S+)\s+(-?\d+(?:\.\d+)?)", line)
+
+        # Anything that check_setup prints is a warning or one of its pins
+        if key is None and setup_lines is not None:
+            if line:
+                setup_lines.append(line)
+            continue
+        if not line or (line.startswith("Group") and line.endswith("Slack")) or set(line) == {"-"}:
+            continue
+
+        # Group names can hold spaces ("path delay")
+        row = re.fullmatch(r"(\S.*?)\s+(-?\d+(?:\.\d+)?)", line)
         if key is None or row is None:
             raise BenchError(f"cannot read the corner report line '{line}'")
-        slacks[key].append(float(row.group(2)))
+        if row.group(1) in slacks[key]:
+            raise BenchError(f"group {row.group(1)} is reported twice at {key[0]} {key[1]}")
+        slacks[key][row.group(1)] = float(row.group(2))
+
+    if setup_lines is None:
+        raise BenchError("the corner report has no check_setup section")
+    if setup_lines:
+        raise BenchError(f"check_setup warns: {'; '.join(setup_lines[:6])}")
 
     worst = {}
     for corner in CORNERS:
         for delay in ("max", "min"):
-            values = slacks.get((corner, delay))
-            if not values:
+            groups = slacks.get((corner, delay))
+            if not groups:
                 raise BenchError(f"the corner report has no {delay} paths at {corner}")
-            worst[(corner, delay)] = min(values)
+            missing = [group for group in CLOCK_GROUPS if group not in groups]
+            if missing:
+                raise BenchError(f"the corner report has no {' or '.join(missing)} group among the {delay} paths at "
+                                 f"{corner}")
+            worst[(corner, delay)] = min(groups.values())
     return worst
 
 
@@ -96,6 +122,7 @@ def main():
     # Read its reports
     reports, logs = work / "reports" / DESIGN, work / "logs" / DESIGN
     slacks = corner_slacks(read(reports / "6_corner_slack.rpt"))
+    print("corner report: check_setup clean, div8 and clk_ref groups at both corners")
     violations = route_violations(reports, logs)
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {slacks[(corner, 'max')]:.3f}")

@@ -24,9 +24,10 @@ set_false_path -from [get_ports rst_n]
 # Clock crossings
 # The gate and its return cross through two-flop synchronisers. The count is captured into the frame four
 # clk_ref cycles after the gate closes, when it no longer moves, so these paths need a bound and no hold check.
-set_max_delay 5.0 -from [get_clocks clk_ref] -to [get_pins gate_sync*/D]
-set_max_delay 5.0 -from [get_clocks div8] -to [get_pins return_sync*/D]
-set_max_delay 50.0 -from [get_clocks div8] -to [get_pins frame*/D]
+# The bounds run from register to register, without the clock trees, and OpenSTA reports them as "path delay".
+set_max_delay 5.0 -ignore_clock_latency -from [get_clocks clk_ref] -to [get_pins gate_sync*/D]
+set_max_delay 5.0 -ignore_clock_latency -from [get_clocks div8] -to [get_pins return_sync*/D]
+set_max_delay 50.0 -ignore_clock_latency -from [get_clocks div8] -to [get_pins frame*/D]
 set_false_path -hold -from [get_clocks clk_ref] -to [get_pins gate_sync*/D]
 set_false_path -hold -from [get_clocks div8] -to [get_pins return_sync*/D]
 set_false_path -hold -from [get_clocks div8] -to [get_pins frame*/D]

@@ -1,7 +1,12 @@
 # Worst slack at each corner
 
 set report $::env(REPORTS_DIR)/6_corner_slack.rpt
-close [open $report w]
+set stream [open $report w]
+puts $stream "check_setup"
+close $stream
+
+# List what check_setup finds, which the bench refuses
+check_setup -verbose >> $report
 
 foreach corner $::env(CORNERS) {
   foreach delay {max min} {
