@@ -364,6 +364,9 @@ module honquad_count_tb;
     // div8 starts during the gate, and just before it
     $display("div8 starts during the gate");
     foreach (late_starts[i]) begin
+      // Let the div8 side see the gate closed before div8 stops
+      run_div8(152.5, 0.5);
+      repeat (4) @(posedge clk_ref);
       stop_div8(1'b0);
       fork
         measure($sformatf("starts_in_gate_cycle_%0d", late_starts[i]), 0.0, 1'b0);
