@@ -58,7 +58,8 @@ You start a measurement with a rising edge on start. The logic then runs these s
 
 1. The gate is held low for 4 cycles, so that the div8 side sees it closed even on a restart.
 2. The gate opens for exactly GATE_CYCLES cycles. It reaches the div8 domain through a two-flop synchroniser, and the
-   counter restarts from one on the first div8 edge that sees it open.
+   counter restarts from one on the first div8 edge that sees it open. The gate's return from the div8 domain is
+   accepted only up to the third clk_ref edge after the gate opens.
 3. The gate closes, and the logic waits 4 cycles for both synchronisers and the last carry of the counter.
 4. The alive flag and the count are loaded into the shift register, done rises, and the frame is shifted out.
 
@@ -79,7 +80,8 @@ without a frame, and a level that is neither low nor high.
 Count and frequency
 -------------------
 
-Both ends of the gate pass through the same synchroniser, so the count lies within one of the ideal count:
+Both ends of the gate pass through the same synchroniser, so the count is the floor or the ceiling of the ideal
+count:
 
 .. math::
 
@@ -97,13 +99,44 @@ Alive flag
 ----------
 
 The gate is returned from the div8 domain to the clk_ref domain through a second two-flop synchroniser. The alive flag
-is high only when that return rose during the gate or the wait after it, and had fallen again when the frame was
-loaded, so div8 toggled at both ends of the gate. The wait counts because the return of a gate of a few cycles comes
-back only after the gate has closed (the two-cycle gate of the test-mode bench on the whole circuit). A frame whose
-flag is low carries a count of zero. The trim tool refuses such a count.
+is high only when that return rose within three clk_ref edges after the gate opened, and had fallen again when the
+frame was loaded, so div8 toggled at both ends of the gate. Three edges are the return's latency when div8 makes two
+edges in the first cycle of the gate. The window is counted from the opening and not from the gate's state, because
+the return of a gate of a few cycles comes back after the gate has closed (the two-cycle gate of the test-mode bench on
+the whole circuit). A frame whose flag is low carries a count of zero, and the trim tool refuses such a count.
 
-div8 must make at least three edges in two clk_ref cycles for the return to fall in time, so a div8 below about
-15 MHz reads as dead. The testbench covers div8 from 25 to 200 MHz, with gates of 2, 64 and 1024 cycles.
+A div8 that starts after the first cycle of the gate reads dead. A div8 that starts within the first cycle, early
+enough to make two edges before the next clk_ref edge, can read alive with a count that misses the edges before it
+started, which is fewer than the edges of one clk_ref cycle (about 0.1% of a product count).
+
+div8 must make two edges within the first clk_ref cycle of the gate, and two edges within two cycles after it closes,
+so the flag depends on the div8 frequency as follows. The figures come from the slow div8 sweep
+(tb/honquad_count_sweep_tb.sv), run with 32 phases of div8 at each frequency from 4 to 30 MHz in steps of 0.5 MHz,
+with gates of 64 and 2 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - div8
+     - Alive flag
+   * - 10 MHz and below
+     - Dead at every phase
+   * - 10.5 to 19.5 MHz
+     - Alive at some phases (1 of 32 at 10.5 MHz, 31 of 32 at 19.0 MHz), dead at the others
+   * - 20 MHz and above
+     - Alive at every phase
+
+No frame of the sweep read alive with a count off the floor or ceiling of its ideal, or dead with a count other than
+zero. The sweep is run with
+
+.. code-block:: sh
+
+   iverilog -g2012 -Wall -s honquad_count_sweep_tb -o sweep.vvp rtl/honquad_count.sv tb/honquad_count_tb.sv \
+       tb/honquad_count_sweep_tb.sv
+   vvp -n sweep.vvp
+
+and the figures above come from that run on the working tree of branch count-logic on top of commit 67d49da. The
+testbench covers div8 from 25 to 200 MHz, with gates of 2, 64 and 1024 cycles.
 
 Clocks and constraints
 ----------------------
@@ -121,13 +154,13 @@ cells than ss at -40 C, and the fast corner the ff, 1.95 V, -40 C Liberty, the f
      - Constraint
    * - gate into the div8 domain
      - two-flop synchroniser
-     - 5.0 ns maximum delay, no hold check
+     - 5.0 ns maximum delay from register to register, no hold check
    * - gate return into the clk_ref domain
      - two-flop synchroniser
-     - 5.0 ns maximum delay, no hold check
+     - 5.0 ns maximum delay from register to register, no hold check
    * - count into the frame
      - loaded 4 clk_ref cycles after the gate closes, when the count no longer moves
-     - 50 ns maximum delay, no hold check
+     - 50 ns maximum delay from register to register, no hold check
    * - rst_n
      - asserted at once, released through a synchroniser in each domain
      - false path
@@ -135,17 +168,58 @@ cells than ss at -40 C, and the fast corner the ff, 1.95 V, -40 C Liberty, the f
      - two-flop synchroniser
      - timed against clk_ref with 10 ns of input delay
 
-The outputs are timed to the falling edge of clk_ref with 20 ns of output delay.
+The outputs are timed to the falling edge of clk_ref with 20 ns of output delay. The maximum delays of the crossings
+carry -ignore_clock_latency, so the clock trees do not enter them, and OpenSTA reports them in a path group named
+"path delay". The flow writes check_setup and the worst slack of every path group at each corner into
+6_corner_slack.rpt. The flow bench fails when check_setup prints anything, or when the div8 or clk_ref group is
+missing from the setup or hold paths of a corner.
 
 Verification
 ------------
 
-The testbench (tb/honquad_count_tb.sv) checks the count within one of ideal at 25, 100, 133.3, 152.6, 160, 181.2,
-195.4 and 200 MHz, each at three phases against clk_ref, and once with the product gate at 195.4 MHz. It also checks a div8
-that is dead from reset, stopped low or high after a count, or stopped during the gate, a restart during the gate and
-during the frame, and reset during a count with div8 stopped. Each case checks when done rises, the length of the
-frame and the alive flag. The reset test (tb/honquad_count_reset_tb.sv) counts the outputs that are unknown in reset
-and after it, with both clocks stopped and with div8 stopped.
+The testbench (tb/honquad_count_tb.sv) runs the logic with gates of 64, 2 and 1024 cycles side by side on one div8. It
+checks the count at 25, 75, 80, 100, 133.3, 152.6, 159.84375, 160, 181.2, 195.4 and 200 MHz, each at three phases
+against clk_ref, and with the product gate at 195.4, 160 and 159.990234375 MHz. Every count must be the floor or the
+ceiling of its ideal value, and exactly the ideal when that is a whole number. The frequencies of 75, 80 and 159.84375
+MHz end the 64-cycle count on 480, 512 and 1023 and the two-cycle count on 15, 16 and 31 or 32, and the product gate
+ends on 16384 and 16383, so that the last carry falls on the gate's end with a low nibble of 0 and of 15.
+
+The testbench also checks a div8 that is dead from reset, stopped low or high after a count, stopped during the gate,
+or started in cycle 1, 32 or 63 of the 64-cycle gate (so during and after the two-cycle gate), all of which must read
+dead, and a div8 that starts just before the gate, which must read alive. With the product gate it checks div8 dead at
+start and at 152.5 MHz from 100 cycles later, which must read dead. It restarts during the gate and during the frame,
+and resets during a count with div8 stopped. Each case checks when done rises, the length of the frame and the alive
+flag, and sdo must be low at every falling edge of clk_ref outside the frames of all three instances.
+
+The latency of every synchroniser is checked on the 64-cycle instance from its internal signals, which the testbench
+reads by name, so they must keep these names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Synchroniser
+     - Internal signals
+     - Check
+   * - start
+     - start_synced
+     - equals start as sampled two clk_ref edges earlier
+   * - gate
+     - gate, counting
+     - counting equals gate as sampled two div8 edges earlier
+   * - gate return
+     - counting, return_synced
+     - return_synced equals counting as sampled two clk_ref edges earlier
+   * - clk_ref reset
+     - ref_rst_n
+     - low at once with rst_n, high from the second clk_ref edge after rst_n rises
+   * - div8 reset
+     - count_rst_n
+     - low at once with rst_n, high from the second div8 edge after rst_n rises
+
+Each of them must also have seen its source move. The reset test (tb/honquad_count_reset_tb.sv) counts the outputs
+that are unknown in reset and after it, with both clocks stopped and with div8 stopped, and at the same checks counts
+the internal registers that are unknown. An unknown state or gate can leave every output low, so only the register
+count finds a missing reset.
 
 The cosimulation (benches/cosim.py) runs the logic with GATE_CYCLES = 16 in ngspice through d_cosim around the
 Verilog-A model at code 8 and 0.9 V tuning. It decodes the frame with honquad/frame.py and compares the count with the
@@ -161,40 +235,91 @@ model's own div8 frequency, measured from the same run.
    * - Failed checks in the testbench (logic.failures)
      - 0
      - 0
-     - ``python3 benches/logic.py``
+     - ``signoff sim signoff/honquad.toml logic``
    * - Outputs unknown after reset (logic.unknown_outputs)
      - 0
      - 0
-     - ``python3 benches/logic.py``
+     - ``signoff sim signoff/honquad.toml logic``
+   * - Internal registers unknown after reset (logic.unknown_registers)
+     - 0
+     - 0
+     - ``signoff sim signoff/honquad.toml logic``
    * - Count error against the model (cosim.count_error)
      - at most 2 counts
-     - 0.001 (count 248, div8 155.0007 MHz)
-     - ``python3 benches/cosim.py``
+     - 0.18 (count 240, div8 149.8878 MHz)
+     - ``signoff sim signoff/honquad.toml cosim --corner tt``
    * - Setup slack, slow (flow.setup_slack_slow_ns)
      - at least 0 ns
-     - 1.072 ns
-     - ``python3 benches/flow.py``
+     - 0.822 ns
+     - ``signoff sim signoff/honquad.toml flow``
    * - Hold slack, slow (flow.hold_slack_slow_ns)
      - at least 0 ns
-     - 0.177 ns
-     - ``python3 benches/flow.py``
+     - 0.269 ns
+     - ``signoff sim signoff/honquad.toml flow``
    * - Setup slack, fast (flow.setup_slack_fast_ns)
      - at least 0 ns
-     - 3.878 ns
-     - ``python3 benches/flow.py``
+     - 3.811 ns
+     - ``signoff sim signoff/honquad.toml flow``
    * - Hold slack, fast (flow.hold_slack_fast_ns)
      - at least 0 ns
-     - 0.092 ns
-     - ``python3 benches/flow.py``
+     - 0.139 ns
+     - ``signoff sim signoff/honquad.toml flow``
    * - Router, antenna and KLayout DRC violations (flow.route_violations)
      - 0
      - 0
-     - ``python3 benches/flow.py``
+     - ``signoff sim signoff/honquad.toml flow``
 
-Every result comes from commit bc337fa, with NUM_CORES=2 for the flow. Synthesis gives 368 cells, and the routed
-block is 105 um square. The worst hold slack at fast is a removal check of the domain resets. The planted fault
-tests/faults/count_carry_width.patch takes the carry into the upper bits from the low three bits only, and the
-testbench then reports 25 failed checks.
+Every result comes from the working tree of branch count-logic on top of commit 67d49da, with NUM_CORES=2 for the
+flow. ``python3 benches/logic.py`` on the same tree printed the same three logic figures, and ``make flow`` the same
+corner report. Synthesis gives 370 cells. check_setup printed nothing. The worst setup slack at slow lies in the div8
+group, and the crossings' path delay group has 3.581 ns at slow and 4.567 ns at fast. The worst hold slack at fast is
+a removal check of the domain resets. The sign-off has no row on logic.unknown_registers yet.
+
+The planted fault tests/faults/count_carry_width.patch takes the carry into the upper bits from the low three bits
+only, and the testbench then reports 71 failed checks.
+
+Mutated copies
+--------------
+
+Copies of the RTL, each with one fault, were run through ``python3 benches/logic.py`` on the same tree. They are
+development runs, kept out of the project, and are not planted faults of the sign-off. The bench catches every one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Caught by
+   * - gate synchroniser cut to one stage
+     - logic.failures = 1 (gate synchroniser latency)
+   * - gate return synchroniser cut to one stage
+     - logic.failures = 5 (return synchroniser latency, and a div8 that starts in cycle 1 reads alive with both gates)
+   * - clk_ref reset synchroniser cut to one stage
+     - logic.failures = 1 (clk_ref reset latency)
+   * - div8 reset synchroniser cut to one stage
+     - logic.failures = 1 (div8 reset latency)
+   * - no reset in the div8 domain
+     - logic.unknown_registers = 7
+   * - state not reset
+     - logic.unknown_registers = 1
+   * - timer not reset
+     - logic.unknown_registers = 1
+   * - gate not reset
+     - logic.unknown_registers = 1
+   * - start synchroniser cut to one stage
+     - logic.failures = 46 (done one cycle early, start synchroniser latency)
+   * - return taken over the whole gate and wait, as before the window
+     - logic.failures = 10 (every late start, with the 64, 2 and 1024-cycle gates)
+   * - return window of four edges
+     - logic.failures = 4 (a div8 that starts in cycle 1 reads alive with both gates)
+   * - last carry dropped once the gate has closed
+     - logic.failures = 33
+   * - carry registered while the gate is closed
+     - logic.failures = 9
+   * - frame shifted with ones behind it
+     - logic.failures = 1 (sdo high outside the frame)
+
+The four copies without a reset give no failed check and no unknown output, because X-optimism leaves their outputs
+low. They are caught only by logic.unknown_registers.
 
 Reusing the cosimulation
 ------------------------
