@@ -273,7 +273,10 @@ Every result comes from the working tree of branch count-logic on top of commit 
 flow. ``python3 benches/logic.py`` on the same tree printed the same three logic figures, and ``make flow`` the same
 corner report. Synthesis gives 370 cells. check_setup printed nothing. The worst setup slack at slow lies in the div8
 group, and the crossings' path delay group has 3.581 ns at slow and 4.567 ns at fast. The worst hold slack at fast is
-a removal check of the domain resets. The sign-off has no row on logic.unknown_registers yet.
+a removal check of the domain resets. The sign-off has no row on logic.unknown_registers yet. On the same tree,
+``signoff sim signoff/honquad.toml testmode_count --corner tt`` (the whole circuit with the two-cycle gate) read a
+live frame with count 30 against 29.858 core cycles over 8, an error of 0.142 counts. In that record div8 runs from
+997 ns and the gate opens at 1052 ns. The slow and fast corners of that bench were not run.
 
 The planted fault tests/faults/count_carry_width.patch takes the carry into the upper bits from the low three bits
 only, and the testbench then reports 71 failed checks.
