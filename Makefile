@@ -6,23 +6,20 @@ PYTHON ?= python3
 CORNERS ?= tt,slow,fast
 JOBS ?= 4
 
-.PHONY: all check test signoff pending lo layout picture model flow trim-table datasheet datasheet-plots tuning settle crossings trim-no-overlap power-on clean
+.PHONY: all check test signoff pending lo layout picture model flow model-fit datasheet datasheet-plots tuning settle crossings trim-no-overlap power-on clean
 
 all: check
 
 # run the known-answer tests, then the whole sign-off of the drawn core and of the whole circuit, then print what is
-# open; the two sign-offs run side by side, the core's into build/signoff_core.log, which is printed after the whole
-# circuit's, and either one's failure fails the target
+# open; the two sign-offs run one after the other, so that neither runs more simulations than the machine has cores,
+# and either one's failure fails the target
 check: test signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout model
-	mkdir -p build
-	status=0; signoff run $(CORE_CONFIG) > build/signoff_core.log 2>&1 & core=$$!; \
-	signoff run $(CONFIG) || status=1; wait $$core || status=1; \
-	echo "Sign-off of the drawn core (signoff run $(CORE_CONFIG)):"; cat build/signoff_core.log; exit $$status
+	status=0; signoff run $(CORE_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -51,12 +48,16 @@ build/model/honquad.osdi: model/honquad.va
 flow:
 	NUM_CORES=2 sh flow/run.sh build/flow
 
-# fit the model on the extracted core at each corner and record its trim table in doc/trim_table.rst
-trim-table: model
-	rm -rf build/trim_table
-	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 --out build/trim_table
-	$(PYTHON) benches/trim_table.py --command "signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0" \
-		--commit $$(git rev-parse --short HEAD) doc/trim_table.rst build/trim_table/spec/model/*/fit.json
+# fit the model on the extracted core at each corner, write the fits into model/corner_fits.json for the model
+# bench, and record the trim table in doc/trim_table.rst
+MODEL_FIT := build/model_fit
+model-fit: model
+	rm -rf $(MODEL_FIT)
+	signoff sim $(CONFIG) model_fit --corner $(CORNERS) --samples 0 --out $(MODEL_FIT)
+	$(PYTHON) benches/model_corners.py model/corner_fits.json $(MODEL_FIT)/spec/model_fit/*/fit.json \
+		--source "signoff sim $(CONFIG) model_fit --corner $(CORNERS) --samples 0 on commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) benches/trim_table.py --command "signoff sim $(CONFIG) model_fit --corner $(CORNERS) --samples 0" \
+		--commit $$(git rev-parse --short HEAD) doc/trim_table.rst $(MODEL_FIT)/spec/model_fit/*/fit.json
 
 # run the benches behind the datasheet's plots into build/datasheet and draw the plots into doc/; needs matplotlib
 DATASHEET := build/datasheet
@@ -65,7 +66,7 @@ datasheet: picture
 	signoff sim $(CONFIG) lo --corner tt --samples 0 --out $(DATASHEET)/lo
 	signoff sim $(CONFIG) startup --corner slow --samples 0 --out $(DATASHEET)/startup
 	signoff sim $(CONFIG) noise --corner $(CORNERS) --samples 0 --out $(DATASHEET)/noise -j 3
-	signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 --out $(DATASHEET)/model -j 3
+	signoff sim $(CONFIG) model_fit --corner $(CORNERS) --samples 0 --out $(DATASHEET)/model_fit -j 3
 	signoff sim $(CONFIG) supply_step --corner $(CORNERS) --samples 0 --out $(DATASHEET)/supply_step -j 3
 	$(MAKE) datasheet-plots RUNS=$(DATASHEET) COMMIT=$$(git rev-parse --short HEAD)
 

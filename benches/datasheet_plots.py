@@ -48,7 +48,7 @@ def tuning_curves(base, output, commit):
     figure, axes = plt.subplots(1, 3, figsize=(9.6, 3.8), sharey=True)
     vtune = np.linspace(trim.VTUNE_LOW, trim.VTUNE_HIGH, 57)
     for axis, corner in zip(axes, CORNERS):
-        record = json.loads((run_folder(base, "model", corner) / "fit.json").read_text())
+        record = json.loads((run_folder(base, "model_fit", corner) / "fit.json").read_text())
         parameters = record["parameters"]
         tank = model_fit.TankFit(**{name: parameters[name] for name in model_fit.TankFit.__dataclass_fields__})
         for code in range(16):
@@ -62,7 +62,7 @@ def tuning_curves(base, output, commit):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("output frequency (MHz)")
     axes[0].legend(fontsize=7, loc="upper left")
-    save(figure, output / "tuning_curves.png", f"model fits of bench model, commit {commit}; code 0 top, 15 bottom")
+    save(figure, output / "tuning_curves.png", f"model fits of bench model_fit, commit {commit}; code 0 top, 15 bottom")
 
 
 def output_waveform(base, output, commit):

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-"""Model fit bench."""
+"""Model check bench."""
 
 import json
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,27 +13,22 @@ sys.path.insert(0, str(ROOT))
 
 from honquad import measure, model_fit, model_run, raw, spice, whole  # noqa: E402
 
-# Varactor shape at code 0, the bank from codes 0 and 15, and the checks outside the fit
-SWEEP_CODE = 0
-SWEEP_VTUNES = (0.2, 0.6, 0.8, 0.9, 1.0, 1.2, 1.6)
-BANK_POINTS = ((15, 0.2), (15, 1.6))
-FIT_POINTS = tuple((SWEEP_CODE, vtune) for vtune in SWEEP_VTUNES) + BANK_POINTS
+# Fits of each corner, written by make model-fit
+CORNER_FITS = ROOT / "model" / "corner_fits.json"
 
 # Codes 0 and 15 set every bank bit alike, so a bit on its neighbour's pin leaves the fit alone. Codes 5 and 10 set
 # each bit against both neighbours, and code 8 sets the MSB alone.
 CHECK_POINTS = ((5, 0.9), (8, 0.9), (10, 0.9))
 
-# Transistor runs side by side, each on one thread
-# Four at a time put the twelve runs in three rounds; in the sign-off's planted-fault runs the three corners' model
-# benches then fill the machine's eight cores, where two at a time left two cores idle for six rounds.
-PARALLEL_RUNS = 4
+# A fit is taken for a corner only at the corner's own supply and temperature
+CONDITION_TOLERANCE = 1e-6
 
 # The model's output and its div8 must agree to this fraction, or the model's circle is not running at f/8
 DIVIDER_TOLERANCE = 1e-4
 
 
 class BenchError(Exception):
-    """A simulation that failed or gave nothing to measure."""
+    """A simulation that failed, a missing fit, or nothing to measure."""
 
 
 def transistors(workdir, header, netlist, code, vtune):
@@ -50,83 +44,77 @@ def transistors(workdir, header, netlist, code, vtune):
     return 2 * core_hz, amplitude, rejection
 
 
+def committed_fit(corner, vdd, temp, path=None):
+    """Model parameters fitted at this corner, with the run that made them."""
+    path = CORNER_FITS if path is None else path
+    try:
+        record = json.loads(Path(path).read_text())
+        fits = record["corners"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"no corner fits in {path} ({error})") from error
+    if corner not in fits:
+        raise BenchError(f"{path} has no fit for corner {corner} (it has {', '.join(fits)}); run make model-fit")
+    fit = fits[corner]
+    for name, value in (("vdd", vdd), ("temp", temp)):
+        if abs(float(fit.get(name, float("nan"))) - value) > CONDITION_TOLERANCE or fit.get(name) is None:
+            raise BenchError(f"the fit of corner {corner} is at {name} {fit.get(name)}, not {value:g}")
+    missing = [name for name in model_fit.TankFit.__dataclass_fields__ if name not in fit.get("parameters", {})]
+    if missing:
+        raise BenchError(f"the fit of corner {corner} lacks {', '.join(missing)}")
+    return fit["parameters"], record.get("source", "unnamed run")
+
+
 def main():
     try:
         workdir = Path(spice.environment("SIGNOFF_DIR"))
         header = spice.environment("SIGNOFF_HEADER")
         netlist = spice.environment("SIGNOFF_NETLIST")
         vdd = float(spice.environment("SIGNOFF_VDD"))
-        corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+        temp = float(spice.environment("SIGNOFF_TEMP"))
+        corner = spice.environment("SIGNOFF_CORNER")
         spice.check_environment()
-        print(f"model bench at corner {corner}, {vdd:g} V, {spice.environment('SIGNOFF_TEMP')} C", flush=True)
+        print(f"model bench at corner {corner}, {vdd:g} V, {temp:g} C", flush=True)
 
-        # Run the transistors at the fit points and the check points
-        points = FIT_POINTS + CHECK_POINTS
-        with ThreadPoolExecutor(PARALLEL_RUNS) as pool:
-            futures = [pool.submit(transistors, workdir, header, netlist, *point) for point in points]
-            try:
-                measured = {point: future.result() for point, future in zip(points, futures)}
-            finally:
-                for future in futures:
-                    future.cancel()
+        # Take the committed fit of this corner
+        parameters, source = committed_fit(corner, vdd, temp)
+        print(f"model parameters of corner {corner} from {CORNER_FITS} ({source})", flush=True)
 
-        # Fit the tank, the amplitude and the leakage
-        codes, vtunes = np.array(FIT_POINTS, dtype=float).T
-        fit_hz = np.array([measured[point][0] for point in FIT_POINTS])
-        tank = model_fit.fit(codes, vtunes, fit_hz)
-        parameters = tank.parameters()
-        parameters["amplitude"] = float(np.median([measured[point][1] for point in FIT_POINTS]))
-        parameters["fund_rejection_db"] = float(min(measured[point][2] for point in FIT_POINTS))
-        residuals = model_fit.residuals_pct(tank, codes, vtunes, fit_hz)
+        # Run the transistors at the check points, one after the other, since the bench holds one core
+        measured = [transistors(workdir, header, netlist, *point) for point in CHECK_POINTS]
+        check_hz = np.array([hz for hz, _amplitude, _rejection in measured])
 
-        # Run the model at the fit points and the check points
+        # Run the model at the same points
         print("model in ngspice", flush=True)
         model_dir = workdir / "model"
         model_dir.mkdir(exist_ok=True)
-        model_hz, divider_hz = model_run.output_hz(model_dir, None, parameters, points, vdd)
+        model_hz, divider_hz = model_run.output_hz(model_dir, None, parameters, CHECK_POINTS, vdd)
         mismatch = np.abs(divider_hz / model_hz - 1)
         if np.any(mismatch > DIVIDER_TOLERANCE):
             raise BenchError(f"the model's div8 and its output disagree by up to {mismatch.max() * 100:.4f}%")
-        model_residuals = 100 * (model_hz[:len(FIT_POINTS)] / fit_hz - 1)
-
-        # Judge the worst check point
-        check_model_hz = model_hz[len(FIT_POINTS):]
-        check_hz = np.array([measured[point][0] for point in CHECK_POINTS])
-        worst, error = model_fit.worst_error(check_model_hz, check_hz)
-    except (BenchError, whole.WholeError, spice.SpiceError, model_fit.FitError, model_run.ModelError, raw.RawError,
-            ValueError, OSError) as failure:
+        worst, error = model_fit.worst_error(model_hz, check_hz)
+    except (BenchError, whole.WholeError, spice.SpiceError, model_run.ModelError, raw.RawError, ValueError,
+            OSError) as failure:
         print(f"model: error: {failure}", file=sys.stderr)
         return 1
 
-    # Keep the fit in the run folder
+    # Keep the comparison in the run folder
     record = {
         "corner": corner,
         "vdd": vdd,
-        "temp": float(os.environ["SIGNOFF_TEMP"]),
-        "parameters": parameters,
-        "fit_points": [{"code": code, "vtune": vtune, "transistors_mhz": measured[(code, vtune)][0] * 1e-6,
-                        "model_mhz": hz * 1e-6} for (code, vtune), hz in zip(FIT_POINTS, model_hz)],
+        "temp": temp,
+        "source": source,
         "check_points": [{"code": code, "vtune": vtune, "transistors_mhz": circuit_hz * 1e-6, "model_mhz": hz * 1e-6,
                           "error_pct": model_fit.error_pct(hz, circuit_hz)}
-                         for (code, vtune), hz, circuit_hz in zip(CHECK_POINTS, check_model_hz, check_hz)],
+                         for (code, vtune), hz, circuit_hz in zip(CHECK_POINTS, model_hz, check_hz)],
         "freq_error_pct": error,
     }
-    (workdir / "fit.json").write_text(json.dumps(record, indent=2) + "\n")
-    (workdir / "model.param").write_text(f".param {model_run.parameter_line(parameters)}\n")
+    (workdir / "check.json").write_text(json.dumps(record, indent=2) + "\n")
 
     # Report
-    for (code, vtune), equation, simulated in zip(FIT_POINTS, residuals, model_residuals):
-        print(f"fit residual, code {code:2d}, {vtune:.1f} V: {equation:+.4f}% by the equation,"
-              f" {simulated:+.4f}% by the model in ngspice")
-    for (code, vtune), hz, circuit_hz in zip(CHECK_POINTS, check_model_hz, check_hz):
+    for (code, vtune), hz, circuit_hz in zip(CHECK_POINTS, model_hz, check_hz):
         print(f"check, code {code:2d}, {vtune:.1f} V: model {hz * 1e-6:.3f} MHz,"
               f" transistors {circuit_hz * 1e-6:.3f} MHz, error {100 * (hz / circuit_hz - 1):+.4f}%")
     print(f"worst check at code {CHECK_POINTS[worst][0]}, {CHECK_POINTS[worst][1]:.1f} V")
-    print(f"{len(measured)} transistor simulations")
-    for name, value in parameters.items():
-        print(f"{name} = {value:.6g}")
-    print(f"fit_rms_pct = {np.sqrt(np.mean(model_residuals ** 2)):.4f}")
-    print(f"fit_worst_pct = {np.max(np.abs(model_residuals)):.4f}")
     print(f"freq_error_pct = {error:.4f}")
     return 0
 

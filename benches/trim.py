@@ -70,14 +70,15 @@ class Bench:
         self.results[key] = output
 
     def band_ends(self, code, vdd, temp):
-        """Output frequencies in MHz at both tuning ends, simulated side by side."""
+        """Output frequencies in MHz at both tuning ends, one run after the other, since the bench holds one core."""
         keys = [(code, vtune, vdd, temp) for vtune in VTUNES]
-        runs = [self.start(*key) for key in keys if key not in self.results]
-        try:
-            for key, run in runs:
+        for key in keys:
+            if key in self.results:
+                continue
+            key, run = self.start(*key)
+            try:
                 self.finish(key, run)
-        finally:
-            for _, run in runs:
+            finally:
                 run.stop()
         return tuple(self.results[key] for key in keys)
 

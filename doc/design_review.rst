@@ -176,10 +176,26 @@ signoff/pending.
        points of the model and the tuning curves are recorded from 100 ns (Design failures, Frequency settling).
      - Row frequency_drift on bench lo at every corner; ``make settle`` at codes 0, 8 and 15 and through a code step at
        every corner, recorded on commit 67d49da (Settling record). Settling within 20 ns stays open (signoff/pending).
+   * - R4-4
+     - The alive flag took the gate's return at any time during the gate or the wait, so a div8 that started 100
+       clk_ref cycles into the gate read alive with a count 9% low.
+     - serious
+     - The return is taken only up to the third clk_ref edge after the gate opens, so a late div8 reads dead.
+     - Row logic_bench, whose testbench starts div8 late with gates of 2, 64 and 1024 cycles; the planted fault
+       count_return_window_open.
+   * - R4-5
+     - Copies with a synchroniser cut to one stage or a register left without reset passed both logic benches, since
+       X-optimism hid the missing resets.
+     - serious
+     - The testbench times each synchroniser's latency, and the reset test counts unknown internal registers with
+       div8 stopped.
+     - Rows logic_bench and logic_reset_registers; the planted faults count_return_one_stage and count_div8_no_reset;
+       the fourteen mutated copies of Count logic, each caught.
    * - R4-6
      - The model was compared at code 8 only, so a slip on bank bits 0 to 2 moved nothing that was judged.
      - serious
-     - The model bench compares at codes 5, 8 and 10 at 0.9 V and judges the worst.
+     - The model bench compares the committed fit of each corner with the extracted core at codes 5, 8 and 10 at
+       0.9 V and judges the worst.
      - Row model_agreement, with the planted faults bank_bit_pin (bit 3 on b2) and bank_bit1_pin (bit 1 on b0).
    * - R4-7
      - Minor analog cases: a short low pulse of en left the vvar boost's delay charged, test_en with en low drew 0.80 to
@@ -189,3 +205,13 @@ signoff/pending.
        prescaler bench is driven at the smallest core amplitude of the trim runs.
      - Bench gate_bias with its 50 ns en pulse (vvar_restart_ns); row shutdown_current on bench shutdown at every
        corner; rows prescaler_division and prescaler_division_highest.
+   * - R4-7 (logic)
+     - The count testbench never checked sdo outside the frame, let carries slip at the gate's end through one
+       frequency and accepted 639 or 641 where 640 was due. The crossing delays lacked -ignore_clock_latency, the count
+       logic notes were stale, and a model test of div8 never read div8.
+     - minor
+     - The testbench checks sdo outside the frame and holds each count to the floor or ceiling of its ideal value at
+       frequencies whose counts end on low nibbles of 15 and 0. The crossings are bound without clock latency and the
+       flow bench reads the path delay group and fails on any check_setup warning.
+     - Row logic_bench; rows logic_setup_slack_slow to logic_route_violations on bench flow; tests/test_flow_reports.py
+       and tests/test_model.py; Count logic.

@@ -2,6 +2,7 @@
 
 import importlib.util
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -10,9 +11,18 @@ import pytest
 from honquad import model_fit
 
 ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-bench = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(bench)
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load("model_fit")
+check_bench = load("model")
+corners = load("model_corners")
 
 # A tank near the extracted core at fast, whose S step lies above mid tuning
 KNOWN = model_fit.TankFit(l_tank=11e-9, c_fixed=1.046e-12, c_lsb=35.1e-15, c_var=218e-15, v_var=1.03, w_var=0.27)
@@ -147,11 +157,11 @@ def test_bench_fails_without_its_environment(monkeypatch, capsys):
 
 
 def test_bench_fails_on_a_missing_record(tmp_path):
-    with pytest.raises(bench.whole.WholeError, match="ngspice failed on core_8_0.9V"):
-        bench.transistors(tmp_path, tmp_path / "no_header.spice", tmp_path / "no_netlist.spice", 8, 0.9)
+    with pytest.raises(check_bench.whole.WholeError, match="ngspice failed on core_8_0.9V"):
+        check_bench.transistors(tmp_path, tmp_path / "no_header.spice", tmp_path / "no_netlist.spice", 8, 0.9)
 
 
-def test_bench_judges_the_worst_check_point(tmp_path, monkeypatch, capsys):
+def test_fit_bench_judges_the_worst_check_point(tmp_path, monkeypatch, capsys):
     # Transistors on the known tank, except code 10, which runs 2% high, and a model that follows the tank exactly
     def transistors(_workdir, _header, _netlist, code, vtune):
         hz = KNOWN.output_hz(code, vtune) * (1.02 if code == 10 else 1.0)
@@ -177,3 +187,117 @@ def test_bench_judges_the_worst_check_point(tmp_path, monkeypatch, capsys):
     output = capsys.readouterr().out
     assert "worst check at code 10, 0.9 V" in output
     assert f"freq_error_pct = {100 * (1 - 1 / 1.02):.4f}" in output
+
+
+def known_fits(tmp_path, corners=(("tt", 1.8, 27.0),)):
+    parameters = dict(KNOWN.parameters(), amplitude=0.5, fund_rejection_db=45.0)
+    record = {"generated": "test", "source": "a test fit",
+              "corners": {name: {"vdd": vdd, "temp": temp, "parameters": parameters} for name, vdd, temp in corners}}
+    path = tmp_path / "corner_fits.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_committed_fit_is_taken_at_its_own_corner(tmp_path):
+    path = known_fits(tmp_path, (("tt", 1.8, 27.0), ("slow", 1.62, -40.0)))
+    parameters, source = check_bench.committed_fit("slow", 1.62, -40.0, path)
+    assert parameters["c_lsb"] == pytest.approx(KNOWN.c_lsb)
+    assert source == "a test fit"
+    with pytest.raises(check_bench.BenchError, match="no fit for corner fast"):
+        check_bench.committed_fit("fast", 1.98, 85.0, path)
+    with pytest.raises(check_bench.BenchError, match="vdd 1.8, not 1.62"):
+        check_bench.committed_fit("tt", 1.62, 27.0, path)
+    with pytest.raises(check_bench.BenchError, match="temp 27.0, not 85"):
+        check_bench.committed_fit("tt", 1.8, 85.0, path)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no_corners", "no_parameter"])
+def test_committed_fit_rejects_a_bad_file(tmp_path, damage):
+    path = known_fits(tmp_path)
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        path.write_text(path.read_text()[:40])
+    elif damage == "no_corners":
+        path.write_text(json.dumps({"source": "x"}))
+    else:
+        record = json.loads(path.read_text())
+        del record["corners"]["tt"]["parameters"]["w_var"]
+        path.write_text(json.dumps(record))
+    with pytest.raises(check_bench.BenchError):
+        check_bench.committed_fit("tt", 1.8, 27.0, path)
+
+
+def test_repository_fits_cover_the_corners_and_the_model_defaults():
+    record = json.loads((ROOT / "model" / "corner_fits.json").read_text())
+    conditions = {name: (fit["vdd"], fit["temp"]) for name, fit in record["corners"].items()}
+    assert conditions == {"tt": (1.8, 27.0), "slow": (1.62, -40.0), "fast": (1.98, 85.0)}
+    source = (ROOT / "model" / "honquad.va").read_text()
+    for name, value in record["corners"]["tt"]["parameters"].items():
+        default = float(re.search(rf"parameter real {name} = ([^\s;]+)", source)[1])
+        assert default == pytest.approx(value, rel=1e-5), name
+
+
+@pytest.mark.parametrize("wrong_code, factor", [(10, 1.02), (5, 0.98)])
+def test_check_bench_judges_the_worst_check_point(tmp_path, monkeypatch, capsys, wrong_code, factor):
+    # Transistors on the known tank, one check code off by 2%, and a model that follows the tank exactly
+    def transistors(_workdir, _header, _netlist, code, vtune):
+        return KNOWN.output_hz(code, vtune) * (factor if code == wrong_code else 1.0), 0.5, 50.0
+
+    def model_output(_workdir, _osdi, parameters, points, _vdd):
+        tank = model_fit.TankFit(**{name: parameters[name] for name in model_fit.TankFit.__dataclass_fields__})
+        hz = np.array([tank.output_hz(code, vtune) for code, vtune in points])
+        return hz, hz
+
+    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice",
+                        "SIGNOFF_NETLIST": "netlist.spice", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+                        "SIGNOFF_CORNER": "tt", "SPICE_USERINIT_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(check_bench, "CORNER_FITS", known_fits(tmp_path))
+    monkeypatch.setattr(check_bench, "transistors", transistors)
+    monkeypatch.setattr(check_bench.model_run, "output_hz", model_output)
+    assert check_bench.main() == 0
+
+    expected = 100 * abs(1 / factor - 1)
+    record = json.loads((tmp_path / "check.json").read_text())
+    assert [(check["code"], check["vtune"]) for check in record["check_points"]] == list(check_bench.CHECK_POINTS)
+    assert record["freq_error_pct"] == pytest.approx(expected, rel=1e-4)
+    output = capsys.readouterr().out
+    assert f"worst check at code {wrong_code}, 0.9 V" in output
+    assert f"freq_error_pct = {expected:.4f}" in output
+
+
+def test_check_bench_fails_without_a_fit_of_its_corner(tmp_path, monkeypatch, capsys):
+    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice",
+                        "SIGNOFF_NETLIST": "netlist.spice", "SIGNOFF_VDD": "1.98", "SIGNOFF_TEMP": "85",
+                        "SIGNOFF_CORNER": "fast", "SPICE_USERINIT_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(check_bench, "CORNER_FITS", known_fits(tmp_path))
+    assert check_bench.main() == 1
+    assert "no fit for corner fast" in capsys.readouterr().err
+
+
+def test_check_bench_fails_without_its_environment(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert check_bench.main() == 1
+    assert "is not set" in capsys.readouterr().err
+
+
+def test_corner_fits_gathers_each_corner_once(tmp_path):
+    paths = []
+    for corner, vdd in (("tt", 1.8), ("fast", 1.98)):
+        path = tmp_path / f"{corner}.json"
+        path.write_text(json.dumps({"corner": corner, "vdd": vdd, "temp": 27.0, "parameters": {"l_tank": 1e-8},
+                                    "check_points": [], "freq_error_pct": 0.1, "fit_points": []}))
+        paths.append(path)
+    record = corners.corner_fits(paths, "a run")
+    assert list(record["corners"]) == ["fast", "tt"]
+    assert record["corners"]["fast"]["vdd"] == 1.98
+    assert "fit_points" not in record["corners"]["tt"]
+    with pytest.raises(ValueError, match="two fits of corner tt"):
+        corners.corner_fits(paths + [paths[0]], "a run")
+    broken = tmp_path / "broken.json"
+    broken.write_text(json.dumps({"corner": "slow", "vdd": 1.62}))
+    with pytest.raises(ValueError, match="lacks"):
+        corners.corner_fits([broken], "a run")

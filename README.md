@@ -145,8 +145,9 @@ open items (the command that CI runs):
 short records and after a band-code step into doc/settling.rst, `make power-on` ramps the supply with en tied to it,
 `make crossings` runs the shortest bench of each block at the crossings of the corners into doc/crossings.rst, `make
 trim-no-overlap` trims at fast and at the passives-low crossing with Magic's MIM overlap taken out of the extracted core
-into a section of the same file, `make trim-table` fits the model at each corner and writes doc/trim_table.rst, `make
-flow` runs the count logic through the OpenROAD flow, `make model` compiles the Verilog-A model into build/model, and
-`make datasheet` runs the benches behind the datasheet's plots and draws them into doc/ (it needs matplotlib). The
-design review table is in doc/design_review.rst, the design failures met so far in doc/design_notes.rst, and the budget
-changes in doc/budgets.rst.
+into a section of the same file, `make model-fit` fits the model at each corner, writes the fits into
+model/corner_fits.json for the model bench and the trim table into doc/trim_table.rst, `make flow` runs the count logic
+through the OpenROAD flow, `make model` compiles the Verilog-A model into build/model, and `make datasheet` runs the
+benches behind the datasheet's plots and draws them into doc/ (it needs matplotlib). The design review table is in
+doc/design_review.rst, the design failures met so far in doc/design_notes.rst, and the budget changes in
+doc/budgets.rst.
