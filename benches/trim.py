@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Band trim bench."""
 
+import json
 import os
 import re
 import sys
@@ -8,8 +9,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from honquad import mim_overlap, raw, spice, trim, whole  # noqa: E402
+import model  # noqa: E402
+from honquad import mim_overlap, model_fit, raw, spice, trim, whole  # noqa: E402
 
 CODE_COUNT = 16
 VTUNES = (trim.VTUNE_LOW, trim.VTUNE_HIGH)
@@ -89,12 +92,25 @@ def balance(ends):
     return (high - trim.BAND_HIGH_MHZ) - (trim.BAND_LOW_MHZ - low)
 
 
-def search(band_ends, code_count=CODE_COUNT):
-    """Output ranges {code: ends} of the codes that a binary search for the balance crossing visits."""
+def search(band_ends, code_count=CODE_COUNT, guess=None):
+    """Output ranges {code: ends} of the codes that the search for the balance crossing visits.
+
+    From a guess the search walks code by code towards the crossing, and without one it halves the bank.
+    """
     ranges = {}
 
     # Find the lowest code whose high end is nearer the band than its low end
     # The best margin lies on one side of the crossing or the other, and the search visits both.
+    if guess is not None:
+        code = min(max(int(guess), 0), code_count - 1)
+        ranges[code] = band_ends(code)
+        step = -1 if balance(ranges[code]) < 0 else 1
+        while 0 <= code + step < code_count:
+            code += step
+            ranges[code] = band_ends(code)
+            if (balance(ranges[code]) < 0) != (step < 0):
+                break
+        return ranges
     low, high = 0, code_count
     while low < high:
         middle = (low + high) // 2
@@ -106,10 +122,30 @@ def search(band_ends, code_count=CODE_COUNT):
     return ranges
 
 
-def trim_at(bench, vdd, temp):
+def model_guess(corner, code_count=CODE_COUNT):
+    """Code that the committed model fit of the corner's process puts at the balance crossing, or None without one.
+
+    The fit is taken at the corner's own supply and temperature for every trim condition, since the process moves the
+    band far more than they do, and the search then walks to the crossing on the transistors.
+    """
+    try:
+        fits = json.loads(model.CORNER_FITS.read_text())["corners"]
+        parameters = fits[corner]["parameters"]
+        tank = model_fit.TankFit(**{name: parameters[name] for name in model_fit.TankFit.__dataclass_fields__})
+    except (OSError, ValueError, KeyError, TypeError):
+        return None
+    for code in range(code_count):
+        ends = tuple(float(tank.output_hz(code, vtune)) * 1e-6 for vtune in VTUNES)
+        if balance(ends) < 0:
+            return code
+    return code_count - 1
+
+
+def trim_at(bench, vdd, temp, guess=None):
     """Trim tool's choice from the codes that the search measured at one supply and temperature."""
-    print(f"searching the band code at {vdd:g} V, {temp:g} C", flush=True)
-    ranges = search(lambda code: bench.band_ends(code, vdd, temp))
+    print(f"searching the band code at {vdd:g} V, {temp:g} C"
+          + (f" from code {guess}" if guess is not None else " by halving the bank"), flush=True)
+    ranges = search(lambda code: bench.band_ends(code, vdd, temp), guess=guess)
     for code, ends in sorted(ranges.items()):
         print(f"code {code:2d}: {ends[0]:.3f} to {ends[1]:.3f} MHz, margin {trim.margin(*ends):.3f} MHz")
     selection = trim.select_code(ranges)
@@ -154,10 +190,11 @@ def main():
         print(f"trim bench at corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, {vdd:g} V, {temp:g} C", flush=True)
 
         # Trim at the corner's own supply and temperature
-        selection = trim_at(bench, vdd, temp)
+        guess = model_guess(os.environ.get("SIGNOFF_CORNER", ""))
+        selection = trim_at(bench, vdd, temp, guess)
 
         # Trim once at 27 C and 1.8 V, then hold the code over supply and temperature
-        held = trim_at(bench, *TRIM_CONDITION)
+        held = trim_at(bench, *TRIM_CONDITION, guess)
         margins = []
         for held_vdd, held_temp in HELD_CONDITIONS:
             ends = bench.band_ends(held.code, held_vdd, held_temp)

@@ -135,3 +135,48 @@ def test_failed_simulation_is_refused(tmp_path):
     with pytest.raises(whole.WholeError, match="trim_8_0.2V_1.8V_27C"):
         runner.band_ends(8, 1.8, 27.0)
     assert not runner.results
+
+
+# Walk from a guess
+
+def walk(ranges, guess):
+    visits = []
+
+    def band_ends(code):
+        visits.append(code)
+        return ranges[code]
+
+    found = bench.search(band_ends, guess=guess)
+    assert len(visits) == len(set(visits)), "a code was simulated twice"
+    return trim.select_code(found), visits
+
+
+@pytest.mark.parametrize("guess", [0, 3, 7, 8, 12, 15])
+@pytest.mark.parametrize("top_mhz", np.arange(2480.0, 3100.0, 31.7))
+def test_walk_finds_the_full_table_choice_from_any_guess(top_mhz, guess):
+    ranges = table(top_mhz)
+    expected = trim.select_code(ranges)
+    chosen, visits = walk(ranges, guess)
+    assert chosen.code == expected.code
+    assert chosen.margin_mhz == pytest.approx(expected.margin_mhz, abs=1e-9)
+    assert len(visits) <= abs(guess - expected.code) + 2
+
+
+def test_walk_from_either_side_of_the_crossing_visits_two_codes():
+    ranges = table(2700.0)
+    expected = trim.select_code(ranges)
+    crossing = min(code for code, ends in ranges.items() if bench.balance(ends) < 0)
+    for guess in (crossing - 1, crossing):
+        chosen, visits = walk(ranges, guess)
+        assert chosen.code == expected.code
+        assert len(visits) == 2, visits
+
+
+def test_model_guess_places_the_committed_fits(monkeypatch, tmp_path):
+    # The committed fits put the corners' trims where the trim bench found them on commit 1fbf8a1
+    assert bench.model_guess("tt") in (7, 8)
+    assert bench.model_guess("slow") in (4, 5)
+    assert bench.model_guess("fast") in (11, 12)
+    assert bench.model_guess("nokit_corner") is None
+    monkeypatch.setattr(bench.model, "CORNER_FITS", tmp_path / "missing.json")
+    assert bench.model_guess("tt") is None
