@@ -20,6 +20,10 @@ CORNER_FITS = ROOT / "model" / "corner_fits.json"
 # each bit against both neighbours, and code 8 sets the MSB alone.
 CHECK_POINTS = ((5, 0.9), (8, 0.9), (10, 0.9))
 
+# A point beyond the model_agreement row's 1% fails the row whatever the other points give, so the check stops there
+# and reports that point. A planted bank fault then costs one transistor run a corner instead of three.
+FAILING_ERROR_PCT = 1.0
+
 # A fit is taken for a corner only at the corner's own supply and temperature
 CONDITION_TOLERANCE = 1e-6
 
@@ -79,11 +83,7 @@ def main():
         parameters, source = committed_fit(corner, vdd, temp)
         print(f"model parameters of corner {corner} from {CORNER_FITS} ({source})", flush=True)
 
-        # Run the transistors at the check points, one after the other, since the bench holds one core
-        measured = [transistors(workdir, header, netlist, *point) for point in CHECK_POINTS]
-        check_hz = np.array([hz for hz, _amplitude, _rejection in measured])
-
-        # Run the model at the same points
+        # Run the model at the check points
         print("model in ngspice", flush=True)
         model_dir = workdir / "model"
         model_dir.mkdir(exist_ok=True)
@@ -91,6 +91,16 @@ def main():
         mismatch = np.abs(divider_hz / model_hz - 1)
         if np.any(mismatch > DIVIDER_TOLERANCE):
             raise BenchError(f"the model's div8 and its output disagree by up to {mismatch.max() * 100:.4f}%")
+
+        # Run the transistors at the same points, one after the other, since the bench holds one core
+        check_hz = []
+        for point, hz in zip(CHECK_POINTS, model_hz):
+            check_hz.append(transistors(workdir, header, netlist, *point)[0])
+            if model_fit.error_pct(hz, check_hz[-1]) > FAILING_ERROR_PCT:
+                print(f"code {point[0]} at {point[1]:.1f} V is beyond {FAILING_ERROR_PCT:g}%, so the check stops there")
+                break
+        checked = CHECK_POINTS[:len(check_hz)]
+        model_hz = model_hz[:len(check_hz)]
         worst, error = model_fit.worst_error(model_hz, check_hz)
     except (BenchError, whole.WholeError, spice.SpiceError, model_run.ModelError, raw.RawError, ValueError,
             OSError) as failure:
@@ -105,16 +115,16 @@ def main():
         "source": source,
         "check_points": [{"code": code, "vtune": vtune, "transistors_mhz": circuit_hz * 1e-6, "model_mhz": hz * 1e-6,
                           "error_pct": model_fit.error_pct(hz, circuit_hz)}
-                         for (code, vtune), hz, circuit_hz in zip(CHECK_POINTS, model_hz, check_hz)],
+                         for (code, vtune), hz, circuit_hz in zip(checked, model_hz, check_hz)],
         "freq_error_pct": error,
     }
     (workdir / "check.json").write_text(json.dumps(record, indent=2) + "\n")
 
     # Report
-    for (code, vtune), hz, circuit_hz in zip(CHECK_POINTS, model_hz, check_hz):
+    for (code, vtune), hz, circuit_hz in zip(checked, model_hz, check_hz):
         print(f"check, code {code:2d}, {vtune:.1f} V: model {hz * 1e-6:.3f} MHz,"
               f" transistors {circuit_hz * 1e-6:.3f} MHz, error {100 * (hz / circuit_hz - 1):+.4f}%")
-    print(f"worst check at code {CHECK_POINTS[worst][0]}, {CHECK_POINTS[worst][1]:.1f} V")
+    print(f"worst check at code {checked[worst][0]}, {checked[worst][1]:.1f} V")
     print(f"freq_error_pct = {error:.4f}")
     return 0
 

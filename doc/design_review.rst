@@ -195,7 +195,7 @@ signoff/pending.
      - The model was compared at code 8 only, so a slip on bank bits 0 to 2 moved nothing that was judged.
      - serious
      - The model bench compares the committed fit of each corner with the extracted core at codes 5, 8 and 10 at
-       0.9 V and judges the worst.
+       0.9 V and judges the worst. It stops at the first point beyond 1%, which fails the row whatever the others give.
      - Row model_agreement, with the planted faults bank_bit_pin (bit 3 on b2) and bank_bit1_pin (bit 1 on b0).
    * - R4-7
      - Minor analog cases: a short low pulse of en left the vvar boost's delay charged, test_en with en low drew 0.80 to

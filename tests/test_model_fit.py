@@ -238,11 +238,13 @@ def test_repository_fits_cover_the_corners_and_the_model_defaults():
         assert default == pytest.approx(value, rel=1e-5), name
 
 
-@pytest.mark.parametrize("wrong_code, factor", [(10, 1.02), (5, 0.98)])
-def test_check_bench_judges_the_worst_check_point(tmp_path, monkeypatch, capsys, wrong_code, factor):
-    # Transistors on the known tank, one check code off by 2%, and a model that follows the tank exactly
+def run_check_bench(tmp_path, monkeypatch, factors):
+    """Run the check bench on the known tank with transistors off by the given factor at each code."""
+    runs = []
+
     def transistors(_workdir, _header, _netlist, code, vtune):
-        return KNOWN.output_hz(code, vtune) * (factor if code == wrong_code else 1.0), 0.5, 50.0
+        runs.append(code)
+        return KNOWN.output_hz(code, vtune) * factors.get(code, 1.0), 0.5, 50.0
 
     def model_output(_workdir, _osdi, parameters, points, _vdd):
         tank = model_fit.TankFit(**{name: parameters[name] for name in model_fit.TankFit.__dataclass_fields__})
@@ -257,13 +259,29 @@ def test_check_bench_judges_the_worst_check_point(tmp_path, monkeypatch, capsys,
     monkeypatch.setattr(check_bench, "transistors", transistors)
     monkeypatch.setattr(check_bench.model_run, "output_hz", model_output)
     assert check_bench.main() == 0
+    return runs, json.loads((tmp_path / "check.json").read_text())
 
-    expected = 100 * abs(1 / factor - 1)
-    record = json.loads((tmp_path / "check.json").read_text())
+
+@pytest.mark.parametrize("factors, worst_code", [({5: 0.997, 10: 1.005}, 10), ({5: 1.006, 10: 0.998}, 5)])
+def test_check_bench_judges_the_worst_check_point(tmp_path, monkeypatch, capsys, factors, worst_code):
+    runs, record = run_check_bench(tmp_path, monkeypatch, factors)
+    expected = 100 * abs(1 / factors[worst_code] - 1)
+    assert runs == [code for code, _vtune in check_bench.CHECK_POINTS]
     assert [(check["code"], check["vtune"]) for check in record["check_points"]] == list(check_bench.CHECK_POINTS)
     assert record["freq_error_pct"] == pytest.approx(expected, rel=1e-4)
     output = capsys.readouterr().out
-    assert f"worst check at code {wrong_code}, 0.9 V" in output
+    assert f"worst check at code {worst_code}, 0.9 V" in output
+    assert f"freq_error_pct = {expected:.4f}" in output
+
+
+def test_check_bench_stops_at_a_point_beyond_the_row(tmp_path, monkeypatch, capsys):
+    # Code 5 runs 2% low, as a bank bit on its neighbour's pin gives, so codes 8 and 10 are not simulated
+    runs, record = run_check_bench(tmp_path, monkeypatch, {5: 0.98, 10: 1.05})
+    expected = 100 * (1 / 0.98 - 1)
+    assert runs == [5]
+    assert record["freq_error_pct"] == pytest.approx(expected, rel=1e-4)
+    output = capsys.readouterr().out
+    assert "the check stops there" in output
     assert f"freq_error_pct = {expected:.4f}" in output
 
 
