@@ -21,7 +21,7 @@ WINDOW = 10e-9
 SETTLED_SPAN = 100e-9
 
 # The records of the other benches, as (name, start, stop): the tuning ends of trim and model, their mid-tuning points
-# and lo's record, which benches/lo.sp sets
+# and the record of lo's nominal runs, which benches/lo.sp sets
 LO_RECORD = (100e-9, 130e-9)
 RECORDS = (("short", whole.START, whole.STOP), ("settled", whole.SETTLED_START, whole.SETTLED_STOP),
            ("lo", *LO_RECORD))

@@ -356,8 +356,8 @@ netlist edited, and the sign-off's ngspice start-up file):
 What remains is vvar and vgsw, which the gate networks push up as the swing grows and which recover through the
 multipliers' output resistance. Holding them several times stiffer would take several times their current, and the
 power row has about 0.4 mW to spare, so the frequency does not settle within 20 ns. The records are therefore started
-after the settling: lo measures from 100 to 130 ns, and the model bench and make tuning measure mid-tuning points
-from 100 to 116 ns. At the tuning ends the varactor's C-V is flat and the bias moves the core by about 0.01% (0.2 and
+after the settling: the nominal lo runs measure from 100 to 130 ns, and the model benches and make tuning measure
+mid-tuning points from 100 to 116 ns. At the tuning ends the varactor's C-V is flat and the bias moves the core by about 0.01% (0.2 and
 1.6 V at fast, code 14, against 300 to 400 ns), so the trim and the model's end points keep 20 to 36 ns. Row
 frequency_drift on bench lo holds the core frequency's change between the two halves of the lo record to 0.03%, so a
 record that starts too early fails; lo at tt reads 0.016% (``signoff sim signoff/honquad.toml lo --corner tt``,
@@ -370,7 +370,8 @@ At 0.9 V the 100 to 116 ns window reads 0.021 to 0.035% low at code 15, 0.038 to
 The runs of slow and fast were split over two commands to finish sooner, and the post script was rerun on the tt and
 code-step records after its windows were brought up to date, with the same raw files.
 
-The later records cost CPU: each lo run grows by 70 ns and each mid-tuning model point by 80 ns.
+The later records cost CPU: each nominal lo run grows by 70 ns and each mid-tuning model point by 80 ns (Sign-off
+CPU).
 
 Band centring
 -------------
