@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""supply_step bench: the whole circuit with and without a 50 mV supply step, run side by side.
-
-The stepped run and its reference run share every cycle up to the step, and each takes about as long as the other, so
-they run as two ngspice processes at once instead of one after the other. supply_step_post.py then compares them.
-"""
+"""supply_step bench: the whole circuit with and without a 50 mV supply step."""
 
 import os
 import sys
@@ -58,13 +54,17 @@ write {raw} {saved}
 """
 
 
-def start(workdir, name, rise, header, netlist):
-    """Write one run's deck and start ngspice on it."""
+def simulate(workdir, name, rise, header, netlist):
+    """Write one run's deck and run ngspice on it to its end."""
     deck = workdir / f"{name}.sp"
     deck.write_text(DECK.format(name=name, header=header, netlist=netlist, root=ROOT, saved=SAVED, rise=f"{rise:g}",
                                 before=f"{BEFORE:g}", top=f"{BEFORE + EDGE:g}", stop=f"{BEFORE + EDGE + AFTER:g}",
                                 raw=f"{name}.raw"))
-    return spice.Run(deck, written=f"{name}.raw")
+    run = spice.Run(deck, written=f"{name}.raw")
+    try:
+        return run.finish()
+    finally:
+        run.stop()
 
 
 def main():
@@ -76,15 +76,11 @@ def main():
         corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
         print(f"supply_step bench at corner {corner}, {spice.environment('SIGNOFF_VDD')} V", flush=True)
 
-        # Run the reference and the step side by side
-        runs = [start(workdir, Path(supply_step_post.REFERENCE_FILE).stem, 0.0, header, netlist),
-                start(workdir, Path(supply_step_post.RAW_FILE).stem, RISE, header, netlist)]
-        try:
-            for run in runs:
-                run.finish()
-        finally:
-            for run in runs:
-                run.stop()
+        # Run the reference, then the step
+        # Sign-off gives the bench one core, so the two runs go one after the other.
+        for name, rise in ((supply_step_post.REFERENCE_FILE, 0.0), (supply_step_post.RAW_FILE, RISE)):
+            print(f"running {name}", flush=True)
+            simulate(workdir, Path(name).stem, rise, header, netlist)
     except (spice.SpiceError, OSError) as failure:
         print(f"supply_step: error: {failure}", file=sys.stderr)
         return 1
