@@ -12,16 +12,19 @@ sys.path.insert(0, str(ROOT / "benches"))
 from honquad import spice  # noqa: E402
 import supply_step_post  # noqa: E402
 
-# Step: 50 mV on a 1 ns edge at 40 ns, then 300 ns of record
+# Step: 50 mV on a 1 ns edge at 40 ns, then 170 ns of record
 # With en high from the start, the bias and the varactor gates still settle after the start kick and move the output
-# by about 9 MHz over the record, most of it within 250 ns (reference runs of the CI on commit c02d3db), so the post
+# by about 9 MHz over 340 ns, most of it within 250 ns (reference runs of the CI on commit c02d3db), so the post
 # script takes the deviation as the difference of the two runs, cycle by cycle. The reference run's flat PWL puts the
-# same breakpoints in both runs, so their time steps agree up to the step. The stop lies 3 ps off the 10 ps grid, as
+# same breakpoints in both runs, so their time steps agree up to the step. The stop lies 3 ps off the step grid, as
 # in lo.
+# The peak landed 12.4, 16.8 and 14.5 ns after the step at tt, slow and fast, and the deviation then fell back to its
+# settled value without another excursion (this bench with 300 ns after the step, at 10 ps at tt on commit 2a9757c and
+# at 20 ps at slow and fast on the same commit with this step), so 170 ns after the step is enough.
 RISE = 50e-3
 EDGE = 1e-9
 BEFORE = 40e-9
-AFTER = 300.003e-9
+AFTER = 170.003e-9
 
 # Saved vectors, the output and the bias nodes for the datasheet's plots
 SAVED = "v(outp) v(outn) v(ti_p) v(ti_n) vdd v(xlo.vbias) v(xlo.vvar) v(xlo.vtail) v(ct_i)"
@@ -46,7 +49,13 @@ let supply = @vdd[dc]
 let high = supply + {rise}
 alter @vdd[pwl] = [ 0 $&supply {before} $&supply {top} $&high ]
 echo "supply: $&supply V to $&high V from {before} s"
-tran 10p {stop} 0 10p
+* A 20 ps step is enough, because the deviation compares two runs at the same step, so each run's own step error
+* cancels. After the step the two waveforms slide against the step grid at different rates, which leaves up to 0.3 MHz
+* of cycle-by-cycle scatter in the deviation, and the peak picks it up, so the figure errs high. The peak read 1.175,
+* 1.257 and 0.873 MHz at tt, slow and fast, against 1.013 MHz at 10 ps at tt on commit 2a9757c and 1.21 and 0.81 MHz
+* at slow and fast (clean-clone CI on commit c7b0b7d, same circuit). Averaged over 25 estimates, the tt peak read
+* 0.970 MHz at 20 ps and 0.966 MHz at 10 ps.
+tran 20p {stop} 0 20p
 linearize {saved}
 write {raw} {saved}
 .endc

@@ -17,8 +17,12 @@ OUTPUT = ("v(outp)", "v(outn)")
 SUPPLY = "v(vdd)"
 
 # Windows around the step
+# The pushing is read over the last 20 ns of the observed span, where the output still creeps. Over 150 to 170 ns it
+# read -7.46, -8.48 and -5.86 MHz/V at tt, slow and fast, against -6.88, -7.05 and -5.34 MHz/V over 280 to 300 ns
+# (signoff sim of bench supply_step with 300 ns after the step on commit 2a9757c, at 10 ps at tt and 20 ps at slow
+# and fast).
 REFERENCE_SPAN = 20e-9
-OBSERVED_SPAN = 300e-9
+OBSERVED_SPAN = 170e-9
 SETTLED_SPAN = 20e-9
 # The edge is found a tenth of the way up, so estimates that end within this guard before it count as after it.
 GUARD = 1e-9
@@ -109,7 +113,7 @@ def step_figures(step_path, reference_path, report=print):
     worst = np.argmax(np.abs(deviation[after]))
     peak = deviation[after][worst]
     report(f"peak deviation {peak * 1e-6:+.3f} MHz at {(moments[after][worst] - edge) * 1e9:.1f} ns after the step")
-    for delay in (20e-9, 100e-9, 250e-9):
+    for delay in (20e-9, 50e-9, 100e-9, 150e-9):
         near = np.argmin(np.abs(moments[after] - edge - delay))
         report(f"deviation {deviation[after][near] * 1e-6:+.3f} MHz at {delay * 1e9:.0f} ns after the step")
 

@@ -21,12 +21,12 @@ SUPPLY = 1.8
 RISE = 0.05
 EDGE = 40e-9
 RAMP = 1e-9
-TAU = 50e-9
+TAU = 25e-9
 DRIFT_MHZ = 6.0
 DRIFT_TAU = 300e-9
 
 
-def step_record(fast_mhz=-5.0, slow_mhz=1.0, rise=RISE, start=0.0, stop=EDGE + RAMP + 310e-9, leakage=0.01, seed=5, offset_mhz=0.0):
+def step_record(fast_mhz=-5.0, slow_mhz=1.0, rise=RISE, start=0.0, stop=EDGE + RAMP + 180e-9, leakage=0.01, seed=5, offset_mhz=0.0):
     """The output moves by fast exp(-t / TAU) + slow (1 - exp(-t / TAU)) MHz once vdd starts its step at EDGE.
 
     Both runs also creep by DRIFT_MHZ (1 - exp(-t / DRIFT_TAU)), as the varactor gates do after the start kick, and
@@ -64,14 +64,14 @@ def run_post(folder, vectors, reference=None):
 
 
 def test_known_step(tmp_path):
-    # The deviation starts at -5 MHz and reads 1 - 6 exp(-5.8) = +0.982 MHz over the last 20 ns, 19.6 MHz/V, while
-    # the drift alone would add about 3.6 MHz by then.
+    # The deviation starts at -5 MHz and reads 1 - 6 exp(-6.4) = +0.990 MHz over 150 to 170 ns after the step,
+    # 19.8 MHz/V, while the drift alone would add about 2.4 MHz by then.
     result, figures = run_post(tmp_path, step_record())
     assert result.returncode == 0, result.stderr
     assert figures["fout_ghz"] == pytest.approx(2.44 + 6e-3 * (1 - np.exp(-30 / 300)), abs=2e-5)
     assert figures["step_mv"] == pytest.approx(50.0, abs=0.01)
     assert figures["peak_deviation_mhz"] == pytest.approx(5.0, abs=0.15)
-    assert figures["pushing_mhz_per_v"] == pytest.approx(19.6, abs=0.5)
+    assert figures["pushing_mhz_per_v"] == pytest.approx(19.8, abs=0.5)
 
 
 def test_positive_excursion_is_the_worst(tmp_path):
@@ -79,7 +79,7 @@ def test_positive_excursion_is_the_worst(tmp_path):
     result, figures = run_post(tmp_path, step_record(fast_mhz=4.0, slow_mhz=-1.0))
     assert result.returncode == 0, result.stderr
     assert figures["peak_deviation_mhz"] == pytest.approx(4.0, abs=0.15)
-    assert figures["pushing_mhz_per_v"] == pytest.approx(-19.6, abs=0.5)
+    assert figures["pushing_mhz_per_v"] == pytest.approx(-19.8, abs=0.5)
 
 
 def test_slow_tail_larger_than_the_jump(tmp_path):
@@ -93,7 +93,7 @@ def test_falling_step_flips_the_pushing(tmp_path):
     result, figures = run_post(tmp_path, step_record(rise=-RISE))
     assert result.returncode == 0, result.stderr
     assert figures["step_mv"] == pytest.approx(-50.0, abs=0.01)
-    assert figures["pushing_mhz_per_v"] == pytest.approx(-19.6, abs=0.5)
+    assert figures["pushing_mhz_per_v"] == pytest.approx(-19.8, abs=0.5)
 
 
 def test_no_step_fails(tmp_path):
@@ -118,13 +118,13 @@ def test_runs_that_differ_before_the_step_fail(tmp_path):
 
 
 def test_short_reference_fails(tmp_path):
-    result, figures = run_post(tmp_path, step_record(), reference=reference_record(stop=EDGE + 200e-9))
+    result, figures = run_post(tmp_path, step_record(), reference=reference_record(stop=EDGE + 120e-9))
     assert result.returncode != 0
     assert "peak_deviation_mhz" not in figures
 
 
 def test_short_record_fails(tmp_path):
-    result, figures = run_post(tmp_path, step_record(stop=EDGE + 200e-9))
+    result, figures = run_post(tmp_path, step_record(stop=EDGE + 120e-9))
     assert result.returncode != 0
     assert "peak_deviation_mhz" not in figures
 
