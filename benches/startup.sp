@@ -55,6 +55,9 @@ alterparam noise = $sigma
 reset
 option klu
 save v(outp) v(outn) v(ti_p) v(ti_n) v(tq_p) v(tq_n) v(en) i(vstack)
+* The record keeps 300 ns at 10 ps, because t90_ns is an absolute time and the output still grows. At slow the record
+* cut at 250, 220 and 200 ns read a final amplitude of 609, 601 and 593 mV and t90_ns 123.4, 122.6 and 121.8 ns,
+* against 618 mV and 125.0 ns for 300 ns (signoff sim of bench startup at slow on commit 2a9757c).
 tran 10p 300.003n 0 10p
 meas tran istack avg i(vstack) from=270n to=300n
 let stack_ma = istack*1e3/2
