@@ -15,12 +15,18 @@ rtest tests test_en 1k
 save v(ti_p) v(ti_n) v(div8) vdd
 let fnormal = 0
 
+* Both runs step at most 20 ps, because pull_pct compares two runs at the same step and div_ratio two signals of
+* one run. At tt they read pull_pct within 0.0002% and div_ratio within 0.0003 of the 10 ps runs at codes 0, 8 and
+* 15 (signoff sim of bench testmode at tt on commit 423c5ce at 10 ps and on commit 2a9757c at 20 ps).
+* The windows start at 20 ns, because the div8 delay still moves while the core's swing grows. From 10, 16 and 20 ns
+* the ratio read 7.988, 7.995 and 7.999 at tt, code 15 (the 20 ps runs, with their records written).
+
 * normal mode
 alterparam tmode = 0
 reset
 * 32 core cycles from 20 ns ended at 50.1 ns at the slowest core here (code 15 at slow, clean-clone CI on commit
 * 0a3432b), and the normal run needs no div8 edges, so it stops 8 ns before the test-mode run
-tran 10p 54.003n 0 10p
+tran 20p 54.003n 0 20p
 meas tran tn_first when v(ti_p)=v(ti_n) rise=1 from=20n
 meas tran tn_last when v(ti_p)=v(ti_n) rise=33 from=20n
 let fnormal = 32/(tn_last - tn_first)
@@ -30,7 +36,7 @@ destroy all
 * test mode
 alterparam tmode = 1
 reset
-tran 10p 62.003n 0 10p
+tran 20p 62.003n 0 20p
 meas tran tt_first when v(ti_p)=v(ti_n) rise=1 from=20n
 meas tran tt_last when v(ti_p)=v(ti_n) rise=33 from=20n
 let ftest = 32/(tt_last - tt_first)
