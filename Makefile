@@ -102,7 +102,7 @@ tuning:
 	$(PYTHON) benches/tuning_table.py build/tuning $$(git rev-parse --short HEAD) > doc/tuning.rst
 
 # run the shortest bench of each block once at the crossings of the corners, outside CI, and record them in
-# doc/crossings.rst; use -j 2 at most, since the trim and the supply step each run two simulations at once
+# doc/crossings.rst; each of these runs simulates one point at a time, so make -j sets how many run at once
 CROSSINGS := crossings/honquad_crossings.toml
 CROSSING_DIR ?= build/crossings
 CROSSING_RUNS = slow_hot/lo slow_hot/startup slow_hot/prescaler_low_drive \

@@ -53,7 +53,7 @@ ikick_q tq_p tq_n pulse(0 1m 0.405n 20p 20p 60p 1)
 .nodeset v(vvar)=1.2
 
 .save v(outp) v(outn) v(ti_p) v(ti_n)
-.tran 5p 100n 60n 10p
+.tran 5p 100.003n 60n 10p
 
 * settled differential output over the last 20 ns
 .meas tran outmax max par('v(outp)-v(outn)') from=80n to=100n

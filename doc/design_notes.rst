@@ -212,6 +212,76 @@ CPU).
 Loosening ngspice's vntol and abstol gave the same model point to nine digits but saved only 4% when timed side by
 side, and bypass moved its amplitude by 0.5%, so neither was kept.
 
+Sign-off CPU
+------------
+
+The settled records above (Frequency settling) and the model's three check points raised the clean-clone CI to
+52,145 s of user CPU and 2 h 27 min on commit 1fbf8a1 (``/usr/bin/time -v`` around .ci/run, with up to three runs of
+single benches sharing the eight cores), against 14,288 s on commit 0f9f3fa. The cost of one run was measured on
+this machine with everything else stopped: the lo deck at tt, code 7, nominal devices, 20 ns from the start kick,
+read with the sign-off's start-up file (one thread). It took 1.26 s of CPU per simulated ns at a 10 ps maximum step
+and 0.46 s at 20 ps, and reading the netlist about 1.5 s. Two copies side by side took 1.43 s per ns each, and eight
+copies about 1.8 s, since the runs then share the memory caches. ngspice's bypass option changed nothing.
+
+So the simulated time was cut where it bought nothing, with every row, corner and sample kept:
+
+- The model is fitted outside the sign-off by ``make model-fit``, which writes model/corner_fits.json (Behavioural
+  model, Parameters). The model bench checks that committed fit of its corner against three transistor runs of
+  116 ns, one after the other, instead of fitting twelve runs four at a time. A point beyond the row's 1% ends the
+  check, so each planted bank fault costs one run a corner. In the CI on commit 1fbf8a1 the two bank faults took
+  6,764 and 6,687 s of CPU, because each ran the whole fit again at every corner.
+- The trim starts its band search at the code that the committed fit of its corner places at the crossing, and walks
+  to it, instead of halving the bank, and runs its points one after the other, since the bench holds one core.
+- The mismatch samples of lo record 30 to 50 ns, since they feed only the quadrature and rejection rows, and the lo
+  search counts eight core cycles from 10 ns (benches/lo.sp gives the runs behind both). A sample run fell from about
+  161 to 70 ns at 10 ps, and lo at tt with two samples from 970 to 610 s of CPU.
+- The supply step, the rotation runs and the test-mode runs step at 20 ps, because each figure compares two runs at
+  one step, or two signals of one run. At 20 ps the two supply-step runs slide against the step grid after the step,
+  which leaves up to 0.3 MHz of cycle-to-cycle scatter in the deviation, so the peak reads high (1.175 MHz at tt
+  against 1.013 MHz at 10 ps) while the mean of 25 estimates agrees (0.970 against 0.966 MHz). The error only raises
+  the figure, which is why 20 ps was now taken where it was set aside before (Simulation time). The supply step keeps
+  170 ns after the step, where its peak lands 12 to 17 ns after it, and its two runs go one after the other. Its
+  pushing is therefore read 150 to 170 ns after the step, 8 to 20% above the settled value of 280 to 300 ns, so the
+  datasheet keeps the pushing of the 300 ns records. The rotation runs record 100 to 130 ns. The start-up run keeps
+  300 ns at 10 ps, because t90_ns is an absolute time and a shorter record reads it earlier. Each deck gives the runs
+  behind these choices.
+- The drawn core's sign-off runs before the whole circuit's instead of beside it.
+
+The clean-clone CI on commit 1094db7, with these changes, exited 0 in 1 h 09 min with 20,571 s of user CPU (whole
+circuit SIGNOFF PASS, 33 of 33 rows and 7 of 7 faults), run under ``taskset -c 2-7`` on six cores beside a two-core
+run of the same commit under ``taskset -c 0,1``. That is 61% less than on commit 1fbf8a1, and still more than twice
+the 8,000 s bar (signoff/pending). The CPU of each bench below was read from the processes of each run folder every
+2 s during the two runs (a sampler outside the project). On commit 1fbf8a1 the sampler started only in the 73rd
+minute, so lo, trim and the model bench are given there from their runs instead, marked "about".
+
+==================  ===============================  ==========================  ============  =========
+Bench               Runs on 1fbf8a1                  Runs on 1094db7             CPU before    CPU after
+==================  ===============================  ==========================  ============  =========
+lo                  33 of about 165 ns at 10 ps      3 of 150 ns, 30 of 70 ns    about 10,700  4,596
+trim                60 of 36 ns                      40 of 36 ns                 about 4,500   3,021
+model               36 of 36 or 116 ns, 4 at a time  9 of 116 ns                 over 5,900    2,316
+bank faults (two)   72 of 36 or 116 ns               6 of 116 ns                 13,451        1,259
+testmode_count      3 of 4.3 us                      3 of 4.3 us                 2,860         2,449
+supply_step         6 of 341 ns at 10 ps             6 of 211 ns at 20 ps        4,907         1,460
+testmode            18 of 54 or 62 ns at 10 ps       18 of 54 or 62 ns at 20 ps  2,259         1,049
+rotation            6 of 160 ns at 10 ps             6 of 130 ns at 20 ps        1,699         664
+gate_bias           3 of 2 us                        3 of 2 us                   914           712
+startup             1 of 300 ns                      1 of 300 ns                 over 843      834
+drawn core's bench  3 of 100 ns, sparse solver       3 of 100 ns, sparse solver  not sampled   741
+==================  ===============================  ==========================  ============  =========
+
+The lo figure before is 33 times the 323 s that one run took in ``signoff sim`` of lo at tt with two samples on the
+same deck while the CI shared the machine, and the trim figure before is its 60 runs at the 75 s that a trim run
+took in the run on commit 1094db7. The remaining benches (noise, flow, shutdown, prescaler, buffer_load, cosim and
+logic) took under 1,200 s together. The drawn core's bench now reads its netlist with KLU, which gave the same
+figures to five digits at tt with 16% less CPU (``signoff sim signoff/honquad_core.toml core --corner tt``, both
+ways); it was not yet in that run.
+
+What remains is the settled records of the nominal lo runs and the model's check points (100 ns of settling in each,
+Frequency settling), the trim's 40 points, the count bench's 300 ns of oscillation with the logic, and the cost of
+each simulated ns when the six or eight cores share their caches. The bar needs the frequency to settle within about
+20 ns, which stays open with its three attempts (Frequency settling).
+
 Supply step
 -----------
 

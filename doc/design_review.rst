@@ -215,3 +215,13 @@ signoff/pending.
        flow bench reads the path delay group and fails on any check_setup warning.
      - Row logic_bench; rows logic_setup_slack_slow to logic_route_violations on bench flow; tests/test_flow_reports.py
        and tests/test_model.py; Count logic.
+   * - R4-8
+     - The clean-clone CI took 14,925 s of user CPU on eight cores and 1 h 40 min on two, against a bar of 8,000 s,
+       and the settled records later raised it to 52,145 s (commit 1fbf8a1).
+     - serious
+     - The model is fitted outside the sign-off and checked at three points, which stop at the first beyond 1%. The
+       trim walks from the code that the committed fit places, lo's samples and search are shorter, the supply step,
+       rotation and test mode step at 20 ps, and command benches run one simulation at a time (Design failures,
+       Sign-off CPU).
+     - /usr/bin/time around .ci/run on a clean clone of commit 1094db7: 20,571 s on six cores, so the bar is not met
+       and row ci_time stays in signoff/pending.

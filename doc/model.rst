@@ -5,8 +5,8 @@ The Verilog-A module honquad_model (model/honquad.va) stands in for the whole LO
 transistors, such as the count cosimulation and the trim table. It computes the core frequency from the band code and
 the tuning voltage through the tank equation, runs an amplitude-regulated oscillator at an eighth of that frequency,
 and derives from it the 2f output with its leaked fundamental and the prescaled div8 signal. Its parameters are
-fitted at each corner by the model bench against the extracted core, and the specification holds the model's
-frequency within 1% of the transistors at codes 5, 8 and 10 with 0.9 V tuning (row model_agreement).
+fitted at each corner against the extracted core, and the specification holds the model's frequency within 1% of
+the transistors at codes 5, 8 and 10 with 0.9 V tuning (row model_agreement).
 
 Using the model
 ---------------
@@ -80,24 +80,22 @@ t_rise. z to the 16th runs at 2f and z to the 8th at f.
 Parameters
 ----------
 
-The defaults are the tt fit of the model bench on the extracted core (``signoff sim`` of the bench model at
-``--corner tt --samples 0`` on commit 658c78a). The slow and fast fits come from the same bench at those corners. The
-fits of the CI run in the table below, on commit c02d3db, after the doubler and varactor gate networks were shortened,
-differ from these by under 0.5% in each capacitance, by under 10 mV in v_var and by about 5% in w_var, and their
-amplitude is 6 to 8% lower, because the shorter networks load the tanks. For the present amplitude, put the
-model.param of a present fit on the .model line.
+The defaults are the tt fit on the extracted core, and model/corner_fits.json holds the fit of each corner, which the
+model bench checks. Both come from ``make model-fit`` (``signoff sim signoff/honquad.toml model --corner
+tt,slow,fast --samples 0`` on commit 67d49da, when bench model_fit was named model; the circuit has not changed
+since). For another corner, put its parameters on the .model line.
 
 =================  ====  ===========  ===========  ===========  ===============================================
 Parameter          Unit  tt, default  slow         fast         Meaning
 =================  ====  ===========  ===========  ===========  ===============================================
 l_tank             H     11n          11n          11n          Differential coil, held at its drawn value
-c_fixed            F     1.12902p     1.22085p     1.04238p     Tank capacitance at code 0 and vtune = v_var
-c_lsb              F     42.3362f     48.8878f     36.2539f     Capacitance of the bank's LSB
-c_var              F     226.403f     221.838f     224.539f     Varactor swing over its S
-v_var              V     0.984537     0.925355     1.04533      Centre of the S
-w_var              V     0.31796      0.313257     0.311884     Width of the S
-amplitude          V     0.512        0.480        0.562        Differential peak at 2f, median of the fit runs
-fund_rejection_db  dB    58.98        58.37        56.77        Fundamental below 2f, least of the fit runs
+c_fixed            F     1.24895p     1.35089p     1.15008p     Tank capacitance at code 0 and vtune = v_var
+c_lsb              F     42.2457f     48.9649f     36.1752f     Capacitance of the bank's LSB
+c_var              F     221.725f     219.169f     221.491f     Varactor swing over its S
+v_var              V     0.934583     0.873449     1.00117      Centre of the S
+w_var              V     0.262515     0.259773     0.257953     Width of the S
+amplitude          V     0.508        0.524        0.468        Differential peak at 2f, median of the fit runs
+fund_rejection_db  dB    44.56        41.64        47.62        Fundamental below 2f, least of the fit runs
 tau_amp            s     2n                                     Growth and decay time of the circle
 t_rise             s     100p                                   Rise time of div8
 v_edge             V     10m                                    Width of the input threshold
@@ -106,34 +104,39 @@ v_edge             V     10m                                    Width of the inp
 The fit
 -------
 
-The model bench (benches/model.py) runs the whole circuit of the lo bench on the extracted core at twelve points, four
-at a time. The points at 0.2 and 1.6 V run 36 ns and are measured from 20 ns, where the varactor's C-V is flat; the
-others run 116 ns and are measured from 100 ns, once the bias has settled after the start kick (Design failures,
-Frequency settling). Seven tuning voltages at code 0 (0.2, 0.6, 0.8, 0.9, 1.0, 1.2
-and 1.6 V) set the varactor's S, and code 15 at 0.2 and 1.6 V sets the bank. The fit searches v_var and w_var on a
-narrowing grid and solves c_fixed, c_lsb and c_var by least squares in relative capacitance at each grid point.
-l_tank is held, because only the product l_tank C is seen. The amplitude and the rejection are taken from the same
-nine runs.
-
-The bench then runs the model itself in ngspice at the nine fit points and at codes 5, 8 and 10 with 0.9 V tuning,
-which lie outside the fit, and freq_error_pct is the worst magnitude of the model's error against the transistors at
-those three codes. The fit's codes 0 and 15 set every bank bit alike, so a bank bit on a neighbour's pin shows only
-at the check codes, which set neighbouring bits unequal. The bench prints the fit residuals of both the equation and
-the model in ngspice, the model and the transistors at each check code, and freq_error_pct. A fit from the two
+The fit bench (benches/model_fit.py) runs the whole circuit of the lo bench on the extracted core at twelve points,
+four at a time. The points at 0.2 and 1.6 V run 36 ns and are measured from 20 ns, where the varactor's C-V is flat;
+the others run 116 ns and are measured from 100 ns, once the bias has settled after the start kick (Design failures,
+Frequency settling). Seven tuning voltages at code 0 (0.2, 0.6, 0.8, 0.9, 1.0, 1.2 and 1.6 V) set the varactor's S,
+and code 15 at 0.2 and 1.6 V sets the bank. The fit searches v_var and w_var on a narrowing grid and solves c_fixed,
+c_lsb and c_var by least squares in relative capacitance at each grid point. l_tank is held, because only the
+product l_tank C is seen. The amplitude and the rejection are taken from the same nine runs. A fit from the two
 tuning ends alone would put the tank at the mean of their capacitances at 0.9 V, which misses the S as its step
 moves with the corner, so the shape is always fitted from the sweep.
 
-======  =================  ===================  ===============  =====================  ==============
-Corner  Fit residual, rms  Fit residual, worst  Model at code 8  Transistors at code 8  freq_error_pct
-======  =================  ===================  ===============  =====================  ==============
-tt      0.110%             0.166%               2481.6 MHz       2478.3 MHz             0.131%
-slow    0.081%             0.122%               2385.9 MHz       2388.8 MHz             0.121%
-fast    0.110%             0.190%               2582.2 MHz       2573.7 MHz             0.332%
-======  =================  ===================  ===============  =====================  ==============
+The fit bench also runs the model at codes 5, 8 and 10 with 0.9 V tuning, which lie outside the fit. The fit's codes
+0 and 15 set every bank bit alike, so a bank bit on a neighbour's pin shows only at those codes, which set
+neighbouring bits unequal.
 
-The code 8 columns are at 0.9 V. Each row comes from the bench model in the clean-clone CI run on commit c02d3db,
-with records of 36 ns measured from 20 ns. That bench compared at code 8 alone, so its freq_error_pct is the code 8
-error.
+======  =================  ===================  =======================  ========================  ===========
+Corner  Fit residual, rms  Fit residual, worst  Model at code 8, 0.9 V   Transistors at code 8      Worst check
+======  =================  ===================  =======================  ========================  ===========
+tt      0.051%             0.072%               2398.3 MHz               2392.9 MHz                0.231%
+slow    0.037%             0.054%               2306.5 MHz               2305.4 MHz                0.048%
+fast    0.056%             0.098%               2494.0 MHz               2485.5 MHz                0.349%
+======  =================  ===================  =======================  ========================  ===========
+
+The worst check is the largest magnitude of the model's error against the transistors at codes 5, 8 and 10, all
+from the fit runs on commit 67d49da.
+
+The check
+---------
+
+The model bench (benches/model.py), which row model_agreement reads, takes the committed fit of its corner and runs
+the transistors at codes 5, 8 and 10 with 0.9 V tuning, one after the other, and the model at the same points.
+freq_error_pct is the worst magnitude of the model's error. A point beyond 1% fails the row whatever the others give,
+so the check stops there and reports that point. A circuit change that moves the band therefore fails the row until
+``make model-fit`` is run again, and a planted bank fault costs one transistor run a corner.
 
 Long records
 ------------
@@ -150,9 +153,9 @@ Limits
 - The parameters hold at the corner that they were fitted at. The supply and the temperature do not enter the
   equations, so a supply step or a temperature sweep needs another fit.
 - The amplitude and the rejection are constants. On the transistors the output amplitude moves with the code and the
-  tuning (355 to 749 mV over the fit points at tt), and the rejection does not include mismatch.
+  tuning (133 to 571 mV over the fit points at tt on commit 67d49da), and the rejection does not include mismatch.
 - The tanh is symmetric, while the varactor's S rises faster below its centre than it flattens above it. The fit
-  residual stays within 0.21% at the fit points. Between them the model is compared with the transistors only at
+  residual stays within 0.1% at the fit points. Between them the model is compared with the transistors only at
   codes 5, 8 and 10 with 0.9 V tuning.
 - The model has no phase noise, no quadrature outputs, no rotation and no pulling by the load, and its start-up time
   is tau_amp's, not the transistors'.

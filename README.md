@@ -52,8 +52,8 @@ logic, and doc/model.rst the Verilog-A model.
 
 ## Results
 
-The figures come from one clean-clone CI run (`HOME=$(mktemp -d) CI=true bash .ci/run`, which runs `make check`) on
-commit c7b0b7d, 2026-12-24, at the kit's corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, res and cap high; fast:
+The figures come from one clean-clone CI run (`HOME=$(mktemp -d) taskset -c 2-7 /usr/bin/time -v bash .ci/run`,
+which runs `make check`) on commit 1094db7, 2026-12-24, at the kit's corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, res and cap high; fast:
 ff, 1.98 V, 85 C, res and cap low). Every transistor row simulates the extracted drawn core (capacitance only) with
 the gate bias, the clock buffers and the divider as schematics with estimated wire loads. signoff labels such rows
 "met on the schematic", because those blocks have no layout. The model rows run the Verilog-A model fitted on the
@@ -67,8 +67,8 @@ extracted core, and the logic rows run the RTL and its routed netlist.
 | Output over I core frequency | 1.999 to 2.001 | 2.0000 | 2.0000 | 2.0000 | extracted | lo |
 | Output amplitude, differential peak | at least 150 mV | 589 mV | 633 mV | 381 mV | extracted | lo |
 | Drawn core alone: output amplitude | at least 150 mV | 497 mV | 591 mV | 387 mV | extracted | core |
-| Fundamental rejection, worst of 10 samples | at least 20 dB | 47.0 dB | 46.3 dB | 44.9 dB | extracted | lo, mismatch |
-| Quadrature error, worst of 10 samples | at most 5 deg | 2.46 deg | 3.10 deg | 1.62 deg | extracted | lo, mismatch |
+| Fundamental rejection, worst of 10 samples | at least 20 dB | 47.0 dB | 46.1 dB | 45.1 dB | extracted | lo, mismatch |
+| Quadrature error, worst of 10 samples | at most 5 deg | 2.26 deg | 2.90 deg | 1.61 deg | extracted | lo, mismatch |
 | Start-up to 90% amplitude | at most 150 ns at slow |  | 125.0 ns |  | extracted | startup |
 | Prescaler ratio at 1.0 and 1.35 GHz, 215 mV drive | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | schematic | prescaler |
 | Prescaler ratio at 1.6 GHz, 215 mV drive | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | schematic | prescaler |
@@ -78,14 +78,15 @@ extracted core, and the logic rows run the RTL and its routed netlist.
 | Decoded count on the whole circuit, 2-cycle gate | at most 1 count | 0.14 counts | 0.76 counts | 0.004 counts | extracted and RTL | testmode_count |
 | Failed checks of the logic testbench | 0 | 0 |  |  | RTL | logic |
 | Outputs unknown after reset | 0 | 0 |  |  | RTL | logic |
-| Setup slack, slow Liberty corner | at least 0 ns | 1.398 ns |  |  | routed | flow |
-| Hold slack, slow Liberty corner | at least 0 ns | 0.243 ns |  |  | routed | flow |
-| Setup slack, fast Liberty corner | at least 0 ns | 3.921 ns |  |  | routed | flow |
-| Hold slack, fast Liberty corner | at least 0 ns | 0.126 ns |  |  | routed | flow |
+| Internal registers unknown after reset, div8 stopped | 0 | 0 |  |  | RTL | logic |
+| Setup slack, slow Liberty corner | at least 0 ns | 0.822 ns |  |  | routed | flow |
+| Hold slack, slow Liberty corner | at least 0 ns | 0.269 ns |  |  | routed | flow |
+| Setup slack, fast Liberty corner | at least 0 ns | 3.811 ns |  |  | routed | flow |
+| Hold slack, fast Liberty corner | at least 0 ns | 0.139 ns |  |  | routed | flow |
 | Routing and DRC violations of the logic | 0 | 0 |  |  | routed | flow |
 | Phase noise at 1 MHz, estimate from .noise (stretch) | at most -105 dBc/Hz | -103.4 | -104.8 | -102.0 | extracted | noise |
 | FOM, estimate (stretch) | at most -166 dBc/Hz | -163.0 | -164.8 | -161.4 | extracted | noise |
-| Output spread between the two starts, same rotation | at most 1 MHz | 0.41 MHz | 0.30 MHz | 0.32 MHz | extracted | rotation |
+| Output spread between the two starts, same rotation | at most 1 MHz | 0.50 MHz | 0.39 MHz | 0.41 MHz | extracted | rotation |
 | Test mode: core over div8, worst of codes 0, 8 and 15 | 7.99 to 8.01 | 7.999 | 7.998 | 7.999 | extracted | testmode |
 | Test mode: pull of the core frequency | at most 0.1% | 0.029% | 0.017% | 0.038% | extracted | testmode |
 | Stack current rise when oscillating | at most 10% | 1.5% | 2.8% | 0.7% | extracted | lo |
@@ -93,8 +94,8 @@ extracted core, and the logic rows run the RTL and its routed netlist.
 | Tail headroom of the quiescent stack | at least 0.15 V | 0.212 V | 0.160 V | 0.252 V | extracted | gate_bias |
 | Least drain-source voltage of a gate-bias mirror device | at least 0.2 V | 0.450 V | 0.244 V | 0.715 V | extracted | gate_bias |
 | Tank load change between modes, each side | at most 6 fF | 2.34 fF | 1.73 fF | 2.99 fF | schematic | buffer_load |
-| Peak output deviation after a 50 mV, 1 ns supply step | at most 2 MHz | 1.01 MHz | 1.21 MHz | 0.81 MHz | extracted | supply_step |
-| Static supply pushing, 0.9 V tuning | none | -6.9 MHz/V | -7.3 MHz/V | -5.4 MHz/V | extracted | supply_step |
+| Peak output deviation after a 50 mV, 1 ns supply step | at most 2 MHz | 1.18 MHz | 1.26 MHz | 0.87 MHz | extracted | supply_step |
+| Static supply pushing, 0.9 V tuning, 300 ns records of commit c7b0b7d | none | -6.9 MHz/V | -7.3 MHz/V | -5.4 MHz/V | extracted | supply_step |
 | Supply current with en low, worse of test_en low and high | at most 5 uA | 0.011 uA | 0.0003 uA | 3.53 uA | extracted | shutdown |
 
 In that run the whole circuit's sign-off (signoff/honquad.toml) ends SIGNOFF PASS, with every row met at every
