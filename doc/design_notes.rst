@@ -275,7 +275,8 @@ same deck while the CI shared the machine, and the trim figure before is its 60 
 took in the run on commit 1094db7. The remaining benches (noise, flow, shutdown, prescaler, buffer_load, cosim and
 logic) took under 1,200 s together. The drawn core's bench now reads its netlist with KLU, which gave the same
 figures to five digits at tt with 16% less CPU (``signoff sim signoff/honquad_core.toml core --corner tt``, both
-ways); it was not yet in that run.
+ways); it was not yet in that run, and ``signoff run signoff/honquad_core.toml`` on a clean clone of the commit that
+added it gave the same amplitude at each corner, its spec check taking 188 s against 256 s.
 
 What remains is the settled records of the nominal lo runs and the model's check points (100 ns of settling in each,
 Frequency settling), the trim's 40 points, the count bench's 300 ns of oscillation with the logic, and the cost of
