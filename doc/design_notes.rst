@@ -250,7 +250,8 @@ So the simulated time was cut where it bought nothing, with every row, corner an
 The clean-clone CI on commit 1094db7, with these changes, exited 0 in 1 h 09 min with 20,571 s of user CPU (whole
 circuit SIGNOFF PASS, 33 of 33 rows and 7 of 7 faults), run under ``taskset -c 2-7`` on six cores beside a two-core
 run of the same commit under ``taskset -c 0,1``. That is 61% less than on commit 1fbf8a1, and still more than twice
-the 8,000 s bar (signoff/pending). The CPU of each bench below was read from the processes of each run folder every
+the 8,000 s bar (signoff/pending). The two-core run had finished the drawn core's sign-off and the trim after 78
+minutes and was still in the lo runs, so on two cores the CI would take about three hours. The CPU of each bench below was read from the processes of each run folder every
 2 s during the two runs (a sampler outside the project). On commit 1fbf8a1 the sampler started only in the 73rd
 minute, so lo, trim and the model bench are given there from their runs instead, marked "about".
 

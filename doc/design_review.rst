@@ -223,5 +223,6 @@ signoff/pending.
        trim walks from the code that the committed fit places, lo's samples and search are shorter, the supply step,
        rotation and test mode step at 20 ps, and command benches run one simulation at a time (Design failures,
        Sign-off CPU).
-     - /usr/bin/time around .ci/run on a clean clone of commit 1094db7: 20,571 s on six cores, so the bar is not met
-       and row ci_time stays in signoff/pending.
+     - /usr/bin/time around .ci/run on a clean clone of commit 1094db7: 20,571 s on six cores, and a two-core run of
+       the same commit was still in the lo runs after 78 minutes, so the bar is not met and row ci_time stays in
+       signoff/pending.
