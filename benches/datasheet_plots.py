@@ -50,7 +50,7 @@ def tuning_curves(base, output, commit):
     for axis, corner in zip(axes, CORNERS):
         record = json.loads((run_folder(base, "model_fit", corner) / "fit.json").read_text())
         parameters = record["parameters"]
-        tank = model_fit.TankFit(**{name: parameters[name] for name in model_fit.TankFit.__dataclass_fields__})
+        tank = model_fit.TankFit.from_parameters(parameters)
         for code in range(16):
             axis.plot(vtune, tank.output_hz(code, vtune) * 1e-6, color=plt.cm.viridis(code / 15), linewidth=0.9)
         points = record["fit_points"] + record["check_points"]

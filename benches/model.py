@@ -68,6 +68,18 @@ def committed_fit(corner, vdd, temp, path=None):
     return fit["parameters"], record.get("source", "unnamed run")
 
 
+def model_output(workdir, parameters, points, vdd):
+    """Model output frequency (Hz) at each (code, vtune) point, run in the folder model of workdir."""
+    print("model in ngspice", flush=True)
+    model_dir = Path(workdir) / "model"
+    model_dir.mkdir(exist_ok=True)
+    model_hz, divider_hz = model_run.output_hz(model_dir, None, parameters, points, vdd)
+    mismatch = np.abs(divider_hz / model_hz - 1)
+    if np.any(mismatch > DIVIDER_TOLERANCE):
+        raise BenchError(f"the model's div8 and its output disagree by up to {mismatch.max() * 100:.4f}%")
+    return model_hz
+
+
 def main():
     try:
         workdir = Path(spice.environment("SIGNOFF_DIR"))
@@ -84,13 +96,7 @@ def main():
         print(f"model parameters of corner {corner} from {CORNER_FITS} ({source})", flush=True)
 
         # Run the model at the check points
-        print("model in ngspice", flush=True)
-        model_dir = workdir / "model"
-        model_dir.mkdir(exist_ok=True)
-        model_hz, divider_hz = model_run.output_hz(model_dir, None, parameters, CHECK_POINTS, vdd)
-        mismatch = np.abs(divider_hz / model_hz - 1)
-        if np.any(mismatch > DIVIDER_TOLERANCE):
-            raise BenchError(f"the model's div8 and its output disagree by up to {mismatch.max() * 100:.4f}%")
+        model_hz = model_output(workdir, parameters, CHECK_POINTS, vdd)
 
         # Run the transistors at the same points, one after the other, since the bench holds one core
         check_hz = []

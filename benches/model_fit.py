@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from honquad import model_fit, model_run, raw, spice, whole  # noqa: E402
-from model import CHECK_POINTS, transistors  # noqa: E402
+from model import CHECK_POINTS, BenchError, model_output, transistors  # noqa: E402
 
 # Varactor shape at code 0, the bank from codes 0 and 15, and the checks outside the fit
 SWEEP_CODE = 0
@@ -24,13 +24,6 @@ FIT_POINTS = tuple((SWEEP_CODE, vtune) for vtune in SWEEP_VTUNES) + BANK_POINTS
 
 # Transistor runs side by side, each on one thread, since make model-fit runs this bench outside the sign-off
 PARALLEL_RUNS = 4
-
-# The model's output and its div8 must agree to this fraction, or the model's circle is not running at f/8
-DIVIDER_TOLERANCE = 1e-4
-
-
-class BenchError(Exception):
-    """A simulation that failed or gave nothing to measure."""
 
 
 def main():
@@ -63,13 +56,7 @@ def main():
         residuals = model_fit.residuals_pct(tank, codes, vtunes, fit_hz)
 
         # Run the model at the fit points and the check points
-        print("model in ngspice", flush=True)
-        model_dir = workdir / "model"
-        model_dir.mkdir(exist_ok=True)
-        model_hz, divider_hz = model_run.output_hz(model_dir, None, parameters, points, vdd)
-        mismatch = np.abs(divider_hz / model_hz - 1)
-        if np.any(mismatch > DIVIDER_TOLERANCE):
-            raise BenchError(f"the model's div8 and its output disagree by up to {mismatch.max() * 100:.4f}%")
+        model_hz = model_output(workdir, parameters, points, vdd)
         model_residuals = 100 * (model_hz[:len(FIT_POINTS)] / fit_hz - 1)
 
         # Judge the worst check point

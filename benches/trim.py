@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Band trim bench."""
 
-import json
 import os
 import re
 import sys
@@ -122,17 +121,15 @@ def search(band_ends, code_count=CODE_COUNT, guess=None):
     return ranges
 
 
-def model_guess(corner, code_count=CODE_COUNT):
-    """Code that the committed model fit of the corner's process puts at the balance crossing, or None without one.
+def model_guess(corner, vdd, temp, code_count=CODE_COUNT):
+    """Code that the committed model fit of the corner puts at the balance crossing, or None without one.
 
     The fit is taken at the corner's own supply and temperature for every trim condition, since the process moves the
     band far more than they do, and the search then walks to the crossing on the transistors.
     """
     try:
-        fits = json.loads(model.CORNER_FITS.read_text())["corners"]
-        parameters = fits[corner]["parameters"]
-        tank = model_fit.TankFit(**{name: parameters[name] for name in model_fit.TankFit.__dataclass_fields__})
-    except (OSError, ValueError, KeyError, TypeError):
+        tank = model_fit.TankFit.from_parameters(model.committed_fit(corner, vdd, temp)[0])
+    except model.BenchError:
         return None
     for code in range(code_count):
         ends = tuple(float(tank.output_hz(code, vtune)) * 1e-6 for vtune in VTUNES)
@@ -190,7 +187,7 @@ def main():
         print(f"trim bench at corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, {vdd:g} V, {temp:g} C", flush=True)
 
         # Trim at the corner's own supply and temperature
-        guess = model_guess(os.environ.get("SIGNOFF_CORNER", ""))
+        guess = model_guess(os.environ.get("SIGNOFF_CORNER", ""), vdd, temp)
         selection = trim_at(bench, vdd, temp, guess)
 
         # Trim once at 27 C and 1.8 V, then hold the code over supply and temperature

@@ -43,6 +43,11 @@ class TankFit:
     def parameters(self):
         return asdict(self)
 
+    @classmethod
+    def from_parameters(cls, parameters):
+        """The tank of a parameter set that may hold the model's other parameters too."""
+        return cls(**{name: parameters[name] for name in cls.__dataclass_fields__})
+
 
 def capacitance(output_hz, l_tank=L_TANK):
     """Differential tank capacitance that resonates l_tank at half the output frequency."""

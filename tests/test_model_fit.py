@@ -149,6 +149,14 @@ def test_worst_error_rejects_bad_frequencies(pair):
         model_fit.worst_error(*pair)
 
 
+def bench_environment(monkeypatch, tmp_path, corner="tt", vdd="1.8", temp="27"):
+    """Set the variables that signoff gives a command bench, with a run folder of tmp_path."""
+    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice",
+                        "SIGNOFF_NETLIST": "netlist.spice", "SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": temp,
+                        "SIGNOFF_CORNER": corner, "SPICE_USERINIT_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(name, value)
+
+
 def test_bench_fails_without_its_environment(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
@@ -172,10 +180,7 @@ def test_fit_bench_judges_the_worst_check_point(tmp_path, monkeypatch, capsys):
         hz = np.array([tank.output_hz(code, vtune) for code, vtune in points])
         return hz, hz
 
-    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice",
-                        "SIGNOFF_NETLIST": "netlist.spice", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
-                        "SPICE_USERINIT_DIR": str(tmp_path)}.items():
-        monkeypatch.setenv(name, value)
+    bench_environment(monkeypatch, tmp_path)
     monkeypatch.setattr(bench, "transistors", transistors)
     monkeypatch.setattr(bench.model_run, "output_hz", model_output)
     assert bench.main() == 0
@@ -251,10 +256,7 @@ def run_check_bench(tmp_path, monkeypatch, factors):
         hz = np.array([tank.output_hz(code, vtune) for code, vtune in points])
         return hz, hz
 
-    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice",
-                        "SIGNOFF_NETLIST": "netlist.spice", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
-                        "SIGNOFF_CORNER": "tt", "SPICE_USERINIT_DIR": str(tmp_path)}.items():
-        monkeypatch.setenv(name, value)
+    bench_environment(monkeypatch, tmp_path)
     monkeypatch.setattr(check_bench, "CORNER_FITS", known_fits(tmp_path))
     monkeypatch.setattr(check_bench, "transistors", transistors)
     monkeypatch.setattr(check_bench.model_run, "output_hz", model_output)
@@ -286,10 +288,7 @@ def test_check_bench_stops_at_a_point_beyond_the_row(tmp_path, monkeypatch, caps
 
 
 def test_check_bench_fails_without_a_fit_of_its_corner(tmp_path, monkeypatch, capsys):
-    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice",
-                        "SIGNOFF_NETLIST": "netlist.spice", "SIGNOFF_VDD": "1.98", "SIGNOFF_TEMP": "85",
-                        "SIGNOFF_CORNER": "fast", "SPICE_USERINIT_DIR": str(tmp_path)}.items():
-        monkeypatch.setenv(name, value)
+    bench_environment(monkeypatch, tmp_path, "fast", "1.98", "85")
     monkeypatch.setattr(check_bench, "CORNER_FITS", known_fits(tmp_path))
     assert check_bench.main() == 1
     assert "no fit for corner fast" in capsys.readouterr().err

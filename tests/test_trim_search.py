@@ -174,9 +174,10 @@ def test_walk_from_either_side_of_the_crossing_visits_two_codes():
 
 def test_model_guess_places_the_committed_fits(monkeypatch, tmp_path):
     # The committed fits put the corners' trims where the trim bench found them on commit 1fbf8a1
-    assert bench.model_guess("tt") in (7, 8)
-    assert bench.model_guess("slow") in (4, 5)
-    assert bench.model_guess("fast") in (11, 12)
-    assert bench.model_guess("nokit_corner") is None
+    assert bench.model_guess("tt", 1.8, 27.0) in (7, 8)
+    assert bench.model_guess("slow", 1.62, -40.0) in (4, 5)
+    assert bench.model_guess("fast", 1.98, 85.0) in (11, 12)
+    assert bench.model_guess("nokit_corner", 1.8, 27.0) is None
+    assert bench.model_guess("tt", 1.62, 85.0) is None
     monkeypatch.setattr(bench.model, "CORNER_FITS", tmp_path / "missing.json")
-    assert bench.model_guess("tt") is None
+    assert bench.model_guess("tt", 1.8, 27.0) is None
