@@ -6,18 +6,29 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
-from honquad import mim_overlap, model_fit, raw, spice, trim, whole  # noqa: E402
+from honquad import measure, mim_overlap, model_fit, raw, spice, trim, whole  # noqa: E402
 
 CODE_COUNT = 16
 VTUNES = (trim.VTUNE_LOW, trim.VTUNE_HIGH)
 TRIM_CONDITION = (1.8, 27.0)
 HELD_CONDITIONS = ((1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0))
 EXTRACTED_CELL = "honquad_core"
+
+# Lower half of the band at hot, low supply
+# The core swing is least there, and least of all where the varactors cross the steep part of their C-V curve, which
+# at this condition is the tuning that places the lower band edge.
+LOW_BAND_CONDITION = (1.62, 85.0)
+BAND_MID_MHZ = (trim.BAND_LOW_MHZ + trim.BAND_HIGH_MHZ) / 2
+TUNING_STEP = 0.05
+EDGE_TOLERANCE_MHZ = 2.0
+MAX_EDGE_TRIES = 4
 
 
 class BenchError(Exception):
@@ -34,6 +45,7 @@ class Bench:
         self.corner_condition = corner_condition
         self.headers = {}
         self.results = {}
+        self.settled = {}
 
     def header_for(self, vdd, temp):
         """The corner's header, or a copy of it with another supply and temperature."""
@@ -52,11 +64,11 @@ class Bench:
         self.headers[(vdd, temp)] = path
         return path
 
-    def start(self, code, vtune, vdd, temp):
+    def start(self, code, vtune, vdd, temp, settled=False):
         """Start ngspice on one trim point."""
         key = (code, vtune, vdd, temp)
-        name = f"trim_{code}_{vtune:g}V_{vdd:g}V_{temp:g}C"
-        return key, whole.start(self.workdir, name, self.header_for(vdd, temp), self.netlist, code, vtune)
+        name = f"{'settled' if settled else 'trim'}_{code}_{vtune:g}V_{vdd:g}V_{temp:g}C"
+        return key, whole.start(self.workdir, name, self.header_for(vdd, temp), self.netlist, code, vtune, settled)
 
     def finish(self, key, run):
         """Wait for one trim point and keep its output frequency."""
@@ -83,6 +95,23 @@ class Bench:
             finally:
                 run.stop()
         return tuple(self.results[key] for key in keys)
+
+    def settled_point(self, code, vtune, vdd, temp):
+        """Output frequency (MHz) and amplitude (mV, differential peak) of a record that starts after the settling."""
+        vtune = round(vtune, 4)
+        key = (code, vtune, vdd, temp)
+        if key not in self.settled:
+            key, run = self.start(code, vtune, vdd, temp, settled=True)
+            try:
+                record = whole.finish(run)
+            finally:
+                run.stop()
+            output = 2 * record["core_hz"] * 1e-6
+            amplitude = measure.harmonic(record["time"], record["output"], record["core_hz"], 2, record["start"]) * 1e3
+            print(f"code {code:2d}, {vtune:.4f} V tuning, {temp:g} C, {vdd:g} V, settled: output {output:.3f} MHz,"
+                  f" {amplitude:.1f} mV", flush=True)
+            self.settled[key] = (output, amplitude)
+        return self.settled[key]
 
 
 def balance(ends):
@@ -136,6 +165,93 @@ def model_guess(corner, vdd, temp, code_count=CODE_COUNT):
         if balance(ends) < 0:
             return code
     return code_count - 1
+
+
+def low_band_points(point, ends, guess):
+    """(vtune, output MHz, amplitude mV) from the tuning that places the band's low edge up to mid band.
+
+    point(vtune) gives a settled record's output and amplitude, ends the output at both tuning ends, and guess a first
+    tuning. The walk steps TUNING_STEP until it lands within EDGE_TOLERANCE_MHZ of the low edge or brackets it, places
+    the edge by the secant within that bracket, and goes on up in the same steps until the output reaches mid band. A
+    low edge below the tuning range starts the points at its low end.
+    """
+    low_end, high_end = VTUNES
+    if min(ends) >= trim.BAND_LOW_MHZ:
+        edge = low_end
+        visited = {edge: point(edge)}
+    elif max(ends) < trim.BAND_LOW_MHZ:
+        raise BenchError(f"the code stays below {trim.BAND_LOW_MHZ:g} MHz over the tuning range ({ends[0]:.1f} to"
+                         f" {ends[1]:.1f} MHz)")
+    else:
+        if ends[1] < ends[0]:
+            raise BenchError("the output falls as the tuning rises, which the walk does not expect")
+
+        # Bracket the low edge in tuning steps, unless a step lands on it
+        visited = {low_end: (ends[0], None), high_end: (ends[1], None)}
+        vtune = min(max(round(guess / TUNING_STEP) * TUNING_STEP, low_end + TUNING_STEP), high_end - TUNING_STEP)
+        visited[vtune] = point(vtune)
+        direction = -1 if visited[vtune][0] >= trim.BAND_LOW_MHZ else 1
+        while low_end < vtune < high_end and not on_edge(visited[vtune]):
+            vtune = min(max(round(vtune + direction * TUNING_STEP, 4), low_end), high_end)
+            if vtune not in visited:
+                visited[vtune] = point(vtune)
+            if (visited[vtune][0] >= trim.BAND_LOW_MHZ) != (direction < 0):
+                break
+        below = max(v for v, (f, _) in visited.items() if f < trim.BAND_LOW_MHZ)
+        above = min(v for v, (f, _) in visited.items() if f >= trim.BAND_LOW_MHZ)
+        landed = [v for v, result in visited.items() if on_edge(result)]
+
+        # Place the edge by the secant inside the bracket
+        for _ in range(0 if landed else MAX_EDGE_TRIES):
+            low_f, high_f = visited[below][0], visited[above][0]
+            edge = round(below + (trim.BAND_LOW_MHZ - low_f) / (high_f - low_f) * (above - below), 4)
+            if edge not in visited or visited[edge][1] is None:
+                visited[edge] = point(edge)
+            if on_edge(visited[edge]):
+                landed = [edge]
+                break
+            if visited[edge][0] < trim.BAND_LOW_MHZ:
+                below = edge
+            else:
+                above = edge
+        if not landed:
+            raise BenchError(f"no tuning within {EDGE_TOLERANCE_MHZ:g} MHz of {trim.BAND_LOW_MHZ:g} MHz after"
+                             f" {MAX_EDGE_TRIES} tries")
+        edge = landed[0]
+
+    # Step up to mid band from the edge, reusing the walk's points
+    points = [edge]
+    vtune = edge
+    while visited[vtune][0] < BAND_MID_MHZ and vtune < high_end:
+        steps = [v for v, (_, amplitude) in visited.items()
+                 if vtune < v <= vtune + TUNING_STEP + 1e-9 and amplitude is not None]
+        vtune = max(steps) if steps else min(round(vtune + TUNING_STEP, 4), high_end)
+        if vtune not in visited or visited[vtune][1] is None:
+            visited[vtune] = point(vtune)
+        points.append(vtune)
+    return [(vtune, *visited[vtune]) for vtune in points]
+
+
+def on_edge(result):
+    """True for a settled record within EDGE_TOLERANCE_MHZ of the band's low edge."""
+    output, amplitude = result
+    return amplitude is not None and abs(output - trim.BAND_LOW_MHZ) <= EDGE_TOLERANCE_MHZ
+
+
+def low_band_guess(corner, vdd, temp, code, ends):
+    """Tuning that the committed fit places at the band's low edge, with the fit's ends moved to the measured ones.
+
+    Without a fit the walk starts at mid tuning.
+    """
+    try:
+        tank = model_fit.TankFit.from_parameters(model.committed_fit(corner, vdd, temp)[0])
+    except model.BenchError:
+        return (VTUNES[0] + VTUNES[1]) / 2
+    grid = np.linspace(*VTUNES, 281)
+    curve = tank.output_hz(code, grid) * 1e-6
+    share = (curve - curve[0]) / (curve[-1] - curve[0])
+    wanted = (trim.BAND_LOW_MHZ - ends[0]) / (ends[1] - ends[0])
+    return float(np.interp(wanted, share, grid))
 
 
 def trim_at(bench, vdd, temp, guess=None):
@@ -197,16 +313,27 @@ def main():
             ends = bench.band_ends(held.code, held_vdd, held_temp)
             margins.append(trim.margin(*ends))
             print(f"held code {held.code} at {held_vdd:g} V, {held_temp:g} C: margin {margins[-1]:.3f} MHz", flush=True)
+
+        # Read the held code's output over the lower half of the band at hot, low supply
+        ends = bench.band_ends(held.code, *LOW_BAND_CONDITION)
+        start = low_band_guess(os.environ.get("SIGNOFF_CORNER", ""), vdd, temp, held.code, ends)
+        print(f"held code {held.code} at {LOW_BAND_CONDITION[0]:g} V, {LOW_BAND_CONDITION[1]:g} C from"
+              f" {trim.BAND_LOW_MHZ:g} MHz to mid band, walking from {start:.3f} V", flush=True)
+        low_band = low_band_points(lambda vtune: bench.settled_point(held.code, vtune, *LOW_BAND_CONDITION), ends, start)
+        for vtune, output, amplitude in low_band:
+            print(f"held code {held.code}, {vtune:.4f} V: {output:.3f} MHz, {amplitude:.1f} mV", flush=True)
     except (BenchError, mim_overlap.OverlapError, spice.SpiceError, whole.WholeError, raw.RawError, trim.TrimError,
             ValueError, OSError) as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 1
 
-    print(f"{len(bench.results)} simulations")
+    print(f"{len(bench.results) + len(bench.settled)} simulations")
     print(f"coverage_margin_mhz = {selection.margin_mhz:.3f}")
     print(f"trim_code = {selection.code}")
     print(f"held_margin_mhz = {min(margins):.3f}")
     print(f"held_code = {held.code}")
+    print(f"held_low_band_amplitude_mv = {min(amplitude for _, _, amplitude in low_band):.2f}")
+    print(f"held_low_edge_vtune = {low_band[0][0]:.4f}")
     if overlap_removed is not None:
         print(f"mim_overlap_removed_pf = {overlap_removed * 1e12:.4f}")
     return 0

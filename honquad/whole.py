@@ -59,10 +59,10 @@ def window(vtune):
     return SETTLED_START, SETTLED_STOP
 
 
-def start(workdir, name, header, netlist, code, vtune):
-    """Write the deck of one point and start ngspice on it."""
+def start(workdir, name, header, netlist, code, vtune, settled=False):
+    """Write the deck of one point and start ngspice on it, recorded after the settling if asked or in mid tuning."""
     deck = Path(workdir) / f"{name}.sp"
-    begin, stop = window(vtune)
+    begin, stop = (SETTLED_START, SETTLED_STOP) if settled else window(vtune)
     deck.write_text(DECK.format(code=code, vtune=f"{vtune:g}", header=header, netlist=netlist, root=ROOT,
                                 stop=f"{stop:g}"))
     run = spice.Run(deck)

@@ -181,3 +181,91 @@ def test_model_guess_places_the_committed_fits(monkeypatch, tmp_path):
     assert bench.model_guess("tt", 1.62, 85.0) is None
     monkeypatch.setattr(bench.model, "CORNER_FITS", tmp_path / "missing.json")
     assert bench.model_guess("tt", 1.8, 27.0) is None
+
+
+# Lower half of the band at hot, low supply
+
+def s_curve(centre=0.8, low=2330.0, high=2520.0, width=0.2):
+    """Output (MHz) against tuning, an S about centre."""
+    return lambda vtune: low + (high - low) * (1 + np.tanh((vtune - centre) / width)) / 2
+
+
+def sweep(curve, guess, dip_at=0.75):
+    calls = []
+
+    def point(vtune):
+        calls.append(vtune)
+        # The amplitude is least at dip_at, as where the varactor's C-V is steepest
+        return curve(vtune), 300.0 - 150.0 * np.exp(-((vtune - dip_at) / 0.05) ** 2)
+
+    ends = (curve(trim.VTUNE_LOW), curve(trim.VTUNE_HIGH))
+    points = bench.low_band_points(point, ends, guess)
+    print(f"ran {[round(v, 4) for v in calls]}, kept {[(round(v, 4), round(f, 1)) for v, f, _ in points]}")
+    assert len(calls) == len(set(calls)), "a tuning was simulated twice"
+    return points, calls
+
+
+@pytest.mark.parametrize("guess", [0.25, 0.5, 0.7, 0.75, 0.8, 1.0, 1.3, 1.55])
+@pytest.mark.parametrize("centre", [0.6, 0.8, 1.0])
+def test_low_band_points_run_from_the_edge_to_mid_band(centre, guess):
+    curve = s_curve(centre)
+    points, calls = sweep(curve, guess)
+    tunings = [vtune for vtune, _, _ in points]
+    assert abs(points[0][1] - trim.BAND_LOW_MHZ) <= bench.EDGE_TOLERANCE_MHZ
+    assert all(0 < step <= bench.TUNING_STEP + 1e-9 for step in np.diff(tunings))
+    assert points[-1][1] >= bench.BAND_MID_MHZ
+    assert all(output < bench.BAND_MID_MHZ for _, output, _ in points[:-1])
+    assert len(calls) <= abs(guess - tunings[0]) / bench.TUNING_STEP + 8
+
+
+def test_low_band_points_find_the_weakest_point():
+    # The dip lies between two steps above the edge, and the least amplitude kept is the one at the nearest step
+    curve = s_curve(0.8)
+    points, _ = sweep(curve, 0.8, dip_at=0.79)
+    amplitudes = [amplitude for _, _, amplitude in points]
+    assert min(amplitudes) < 200.0
+    points_far, _ = sweep(curve, 0.8, dip_at=1.4)
+    assert min(amplitude for _, _, amplitude in points_far) > 299.0
+
+
+def test_low_band_points_start_at_the_low_end_when_the_edge_lies_below_it():
+    curve = s_curve(0.8, low=2405.0, high=2560.0)
+    points, calls = sweep(curve, 0.8)
+    assert points[0][0] == trim.VTUNE_LOW
+    assert calls[0] == trim.VTUNE_LOW
+    assert points[-1][1] >= bench.BAND_MID_MHZ
+
+
+def test_low_band_points_refuse_a_code_below_the_band():
+    with pytest.raises(bench.BenchError, match="below"):
+        sweep(s_curve(0.8, low=2200.0, high=2390.0), 0.8)
+
+
+def test_low_band_points_refuse_a_falling_curve():
+    rising = s_curve(0.8)
+    with pytest.raises(bench.BenchError, match="falls"):
+        sweep(lambda vtune: rising(trim.VTUNE_LOW + trim.VTUNE_HIGH - vtune), 0.8)
+
+
+def test_low_band_points_stop_at_the_high_end_below_mid_band():
+    curve = s_curve(1.2, low=2330.0, high=2430.0)
+    points, _ = sweep(curve, 0.8)
+    assert points[-1][0] == trim.VTUNE_HIGH
+    assert points[-1][1] < bench.BAND_MID_MHZ
+
+
+def test_low_band_guess_follows_the_measured_ends():
+    # The committed tt fit moved to measured ends places the edge inside the tuning range, lower for a faster code
+    slow_ends = bench.low_band_guess("tt", 1.8, 27.0, 7, (2330.0, 2520.0))
+    fast_ends = bench.low_band_guess("tt", 1.8, 27.0, 7, (2370.0, 2560.0))
+    assert trim.VTUNE_LOW < fast_ends < slow_ends < trim.VTUNE_HIGH
+    assert bench.low_band_guess("nokit_corner", 1.8, 27.0, 7, (2330.0, 2520.0)) == pytest.approx(0.9)
+
+
+def test_a_step_on_the_edge_needs_no_bracket():
+    # The first step reads 0.5 MHz above the edge, so it is the edge and the walk goes straight up
+    curve = s_curve(0.8)
+    shift = bench.trim.BAND_LOW_MHZ + 0.5 - curve(0.8)
+    points, calls = sweep(lambda vtune: curve(vtune) + shift, 0.8)
+    assert calls[:2] == [0.8, 0.85]
+    assert points[0][0] == 0.8
