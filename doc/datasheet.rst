@@ -494,6 +494,6 @@ The drawn core
 
 .. image:: core_layout.png
 
-The core (both QVCO cores, both doublers, both band banks, the centring, output and tuning-line MIMs) is 221 x 182 um.
+The core (both QVCO cores, both doublers, both band banks, the centring, output and tuning-line MIMs) is 221 x 188 um.
 The coils attach at the left edge (ti_p, ti_n, ct_i), the right edge (tq_p, tq_n, ct_q) and the top edge (outp,
 outn), and the bias, code, tuning and supply pins leave at the bottom edge.

@@ -472,12 +472,13 @@ def draw_band_bank(layout):
 # Doubler
 
 PAIR_Y = 7.4
-GATE_CAP = 14.0
+PAIR_FINGER = 10.0
+GATE_CAP = 20.0
 GATE_X = 6.0
 GATE_Y = 3.5
 RETURN_CAP = 28.0
 RETURN_X = 2.5
-RETURN_Y = 19.0
+RETURN_Y = 25.0
 BIAS_RES = 5.25
 BIAS_SLOT = 21.0
 # finger order: dummies at both ends, a and b interleaved about the centre
@@ -486,13 +487,14 @@ PAIR = ["dummy", "a", "b", "b", "a", "a", "b", "b", "a", "dummy"]
 
 def doubler_pair(draw, y):
     """Pair on one diffusion: gate pads below, drains bussed to out above, sources tied to the well tap and ct."""
-    columns, gates = mos_row(draw, -2.565, y, 5.0, PAIR, kind="nlvt")
+    top = y + PAIR_FINGER
+    columns, gates = mos_row(draw, -2.565, y, PAIR_FINGER, PAIR, kind="nlvt")
 
     # draw the gate fingers and their pads
     # The a pads sit on the upper row and the b pads on the lower one, so each b finger passes between a pads.
     for name, (left, right) in zip(PAIR, gates):
         low = {"a": y - 0.75, "b": y - 1.3, "dummy": y - 0.13}[name]
-        high = y + 5.75 if name == "dummy" else y + 5.13
+        high = top + 0.75 if name == "dummy" else top + 0.13
         draw.rect(POLY, left, low, right, high)
     for first, last, low in ((1, 1, -0.67), (4, 5, -0.67), (8, 8, -0.67), (2, 3, -1.22), (6, 7, -1.22)):
         poly_contact(draw, gates[first][0] - 0.01, y + low, gates[last][1] + 0.01, y + low + 0.17)
@@ -503,24 +505,24 @@ def doubler_pair(draw, y):
     # tie the dummy gates to ct
     for index in (0, 9):
         left, right = gates[index]
-        poly_contact(draw, left - 0.01, y + 5.5, right + 0.01, y + 5.67)
-        draw.cuts(MCON, left - 0.01, y + 5.5, right + 0.01, y + 5.67)
-        draw.rect(MET1, columns[index] - 0.115, y + 5.45, columns[index + 1] + 0.115, y + 5.72)
+        poly_contact(draw, left - 0.01, top + 0.5, right + 0.01, top + 0.67)
+        draw.cuts(MCON, left - 0.01, top + 0.5, right + 0.01, top + 0.67)
+        draw.rect(MET1, columns[index] - 0.115, top + 0.45, columns[index + 1] + 0.115, top + 0.72)
 
     # run sources to the well tap and ct bus, drains to the out bus
     tap(draw, -2.8, y - 2.1, 2.8, y - 1.6)
     for index, centre in enumerate(columns):
         if index in (2, 4, 6, 8):
-            draw.rect(MET1, centre - 0.115, y + 5.0, centre + 0.115, y + 6.3)
-            draw.via(centre, y + 6.3, 1, 2)
+            draw.rect(MET1, centre - 0.115, top, centre + 0.115, top + 1.3)
+            draw.via(centre, top + 1.3, 1, 2)
         else:
-            draw.rect(MET1, centre - 0.115, y - 1.7, centre + 0.115, y + 7.0)
-    draw.rect(MET2, -1.6, y + 6.0, 1.6, y + 6.6)
-    draw.via_stack(-1.5, y + 6.0, 1.5, y + 6.6, 2, 4)
-    draw.rect(MET1, -3.25, y + 6.9, 3.25, y + 7.4)
+            draw.rect(MET1, centre - 0.115, y - 1.7, centre + 0.115, top + 2.0)
+    draw.rect(MET2, -1.6, top + 1.0, 1.6, top + 1.6)
+    draw.via_stack(-1.5, top + 1.0, 1.5, top + 1.6, 2, 4)
+    draw.rect(MET1, -3.25, top + 1.9, 3.25, top + 2.4)
 
     # isolate the p-well with deep n-well and a ring
-    hole = (-3.3, y - 2.5, 3.3, y + 6.0)
+    hole = (-3.3, y - 2.5, 3.3, top + 1.0)
     deep = (hole[0] - 1.03, hole[1] - 1.03, hole[2] + 1.03, hole[3] + 1.03)
     ring = (deep[0] - 0.4, deep[1] - 0.4, deep[2] + 0.4, deep[3] + 0.4)
     draw.rect(DNWELL, *deep)
@@ -537,7 +539,7 @@ def doubler_half(draw, gate_y):
     mim(draw, -GATE_X - GATE_CAP, GATE_Y, GATE_CAP, GATE_CAP)
     draw.rect(MET3, -GATE_X - GATE_CAP - 0.14, 0.3, -GATE_X + 0.14, GATE_Y)
     draw.cuts(VIA3, -GATE_X - GATE_CAP + 0.3, 0.5, -GATE_X - 0.3, 2.5)
-    strap = draw.rect(MET4, -23.0, 0.0, -0.5, 3.0)
+    strap = draw.rect(MET4, -GATE_X - GATE_CAP - 0.14, 0.0, -0.5, 3.0)
 
     # bring the gate up to the top plate
     draw.rect(LI, -4.45, gate_y - 0.2, -3.95, gate_y + 0.2)
@@ -546,23 +548,23 @@ def doubler_half(draw, gate_y):
     draw.rect(MET4, -GATE_X - 0.4, gate_y - 0.5, -4.0, gate_y + 0.5)
 
     # lay the bias resistor under the strap
-    # It sits at the gate end of its 21 um slot, and a met1 strip brings its vbias end in to the vbias line.
+    # It sits at the gate end of its 21 um slot, and a met1 strip brings its vbias end in to the vbias line. Its gate
+    # end runs in met2 under the gate MIM to the gate lift, because the MIM fills the room beside the return plate.
     shift = BIAS_SLOT - BIAS_RES
     with draw.placed(db.DTrans(db.DTrans.R90, db.DVector(-0.68 - shift, 0.9))):
         res_high_po(draw, 0, 0, BIAS_RES)
     if shift > 0:
         draw.rect(MET1, -0.68 - shift - 1.0, 0.95, -0.7, 1.2)
     outer = -0.68 - BIAS_SLOT - 4.16
-    draw.rect(MET4, -22.7, 4.0, -GATE_X - GATE_CAP + 0.4, 5.0)
-    draw.via(-22.5, 4.5, 2, 4)
-    draw.rect(MET2, -22.65, 0.92, -22.35, 4.5)
-    draw.rect(MET2, outer + 1.6, 0.92, -22.35, 1.22)
     draw.via(outer + 1.8, 1.075, 1, 2)
+    draw.rect(MET2, outer + 1.6, 0.92, -4.05, 1.22)
+    draw.rect(MET2, -4.35, 0.92, -4.05, gate_y)
 
     # run the return MIM plate down to the substrate tap
     mim(draw, -RETURN_X - RETURN_CAP, RETURN_Y, RETURN_CAP, RETURN_CAP)
     edge = -RETURN_X - RETURN_CAP - 0.14
-    draw.rect(MET3, edge, 0.3, -23.3, RETURN_Y)
+    # Stop the plate 1.4 um short of the gate MIM, which must keep 1.34 um from any met3 of another net.
+    draw.rect(MET3, edge, 0.3, -GATE_X - GATE_CAP - 1.4, RETURN_Y)
     # The two return plates meet above the out line, so both vss pins are one net inside the block.
     draw.rect(MET3, -RETURN_X, RETURN_Y + RETURN_CAP - 0.5, 0.0, RETURN_Y + RETURN_CAP + 0.14)
     tap(draw, edge + 0.34, 0.3, edge + 3.34, 0.8)
@@ -571,8 +573,8 @@ def doubler_half(draw, gate_y):
     side = draw.rect(MET4, edge, RETURN_Y + 0.2, edge + 2.0, RETURN_Y + RETURN_CAP - 0.2)
 
     # lift ct from the pair bus to the return MIM
-    draw.via(-3.0, PAIR_Y + 7.15, 1, 4)
-    draw.rect(MET4, -3.4, PAIR_Y + 6.95, -RETURN_X - 0.1, RETURN_Y + 0.5)
+    draw.via(-3.0, PAIR_Y + PAIR_FINGER + 2.15, 1, 4)
+    draw.rect(MET4, -3.4, PAIR_Y + PAIR_FINGER + 1.95, -RETURN_X - 0.1, RETURN_Y + 0.5)
     return strap, side, (edge + 0.34, 0.3, edge + 3.34, 0.8)
 
 
@@ -587,7 +589,7 @@ def draw_doubler(layout):
         doubler_half(draw, PAIR_Y - 1.135)
 
     # run out up the middle to the top edge
-    draw.rect(MET4, -1.5, PAIR_Y + 6.0, 1.5, top)
+    draw.rect(MET4, -1.5, PAIR_Y + PAIR_FINGER + 1.0, 1.5, top)
     out = draw.rect(MET4, -15.0, top - 2.5, 15.0, top)
 
     # bring vbias and vdd to the bottom edge

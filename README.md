@@ -116,7 +116,7 @@ varactor fingers of the two tank sides alternate in one n-well, each band-bank b
 with its switch beside it, and each doubler pair sits in deep n-well with its p-well on ct. The centring and output MIMs
 are split into two halves with their plates crossed. The coils attach at the left edge (ti_p, ti_n, ct_i), the right
 edge (tq_p, tq_n, ct_q) and the top edge (outp, outn), and the bias, code, tuning and supply pins leave at the bottom
-edge. The core is 221 x 182 um.
+edge. The core is 221 x 188 um.
 
 ![Drawn core](doc/core_layout.png)
 
