@@ -37,11 +37,12 @@ xreptail reptail vgsw vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.69
 * make vbias from a doubler replica on a ct replica
 * The replica's source sits on a long triode device gated from vbias, so the tank's DC level is set against vss, not
 * the supply. The triode alone let ct rise by 0.14 V from -40 to 85 C, as its mobility fell, and vbias left the 60 uA
-* mirror device only 0.10 V at ss, 1.62 V, 85 C. A wide diode beside it takes over as it warms, so ct stays near
-* 0.56 V and vbias under 1.38 V at every process and temperature at 1.62 V.
-xrepdoubler vbias vbias repct repct sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=3 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ doubler length, 20 uA/um in 1 um fingers, whose narrow-width threshold brings its Vgs near the doubler's at 37.5 uA/um
+* mirror device only 0.10 V at ss, 1.62 V, 85 C. A wide diode beside it takes over as it warms, so the replica's ct
+* stays near 0.56 V and vbias under 1.38 V at every process and temperature at 1.62 V. The doublers run at a lower
+* Vgs than the replica, so the tanks sit 0.06 to 0.09 V above the replica's ct.
+xrepdoubler vbias vbias repct repct sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=3 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ doubler length, 20 uA/um in 1 um fingers, against the doubler's 18.75 uA/um in 10 um fingers
 xrepct repct vbias vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=4 nf=3 ad=0.64 as=0.64 pd=3.36 ps=3.36 $ long, sets ct at the cold end
-xrepclamp repct repct vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=37.16 ps=37.16 $ clamps ct from about 0 C up, its falling threshold against the triode's falling mobility; wider took the output at ss, 1.62 V, 85 C under 150 mV
+xrepclamp repct repct vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=37.16 ps=37.16 $ clamps the replica's ct from about 0 C up, its falling threshold against the triode's falling mobility
 * The replica's body is its source, as in the doubler, so it needs its own isolated p-well when drawn.
 
 * make vvar
@@ -72,11 +73,11 @@ xboostinvp boostb delayedb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 xboostinvn boostb delayedb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
 xboosttail boosttail iref vsw vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ brings vtail near final by the end of the boost
 xboostgsw boostgsw iref vsw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ strongest, vgsw charges eight coupling-cap gates through 20 kohm
-xboostbias boostbias iref vsw vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 500 uA at slow, charges the decoupling and four doubler-gate MIMs in 15 ns
+xboostbias boostbias iref vsw vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 1 mA at slow, charges the decoupling and four doubler-gate MIMs in 15 ns
 * One switch for each output, on the output side, so no path joins two outputs once the boost ends.
 xswitchtail vtail boostb boosttail vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches its source device
 xswitchgsw vgsw boostb boostgsw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches its source device
-xswitchbias vbias boostb boostbias vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches its source device
+xswitchbias vbias boostb boostbias vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches its source device
 
 * boost vvar for longer after en rises
 * The four varactor-gate networks charge through 11 kohm with a time constant near 28 ns, so vvar needs a longer
