@@ -399,11 +399,47 @@ at slow_hot read an output of 116.8 mV with a W=80 clamp, 154.5 mV with W=40 and
 at fast_low_supply and 1.155 MHz at slow_hot (``signoff sim crossings/honquad_crossings.toml supply_step``), where the
 old replica gave 3.40 and 6.42 MHz. The lower tank level also costs phase noise: the clean-clone CI run on commit
 c7b0b7d gives -103.4, -104.8 and -102.0 dBc/Hz at tt, slow and fast against -104.55, -106.00 and -104.24 dBc/Hz on
-commit c02d3db, and an output amplitude of 381 mV at fast against 501 mV. Start-up at slow reads 125.0 ns.
+commit c02d3db, and an output amplitude of 381 mV at fast against 501 mV. Start-up at slow read 125.0 ns.
 
 A pulse of en low for 30 to 100 ns emptied vvar through its clamp but left the vvar boost's delay charged, so vvar
 restarted without its boost. Both boost delays are now emptied by a small nfet while en is low, and bench gate_bias
 drops en for 50 ns at 1 us and prints vvar_restart_ns, the time vvar takes to come back within 2% of its final value.
+
+Output amplitude at hot, low supply
+-----------------------------------
+
+With the clamped replica above, the code trimmed at 27 C and 1.8 V and held gave less than 150 mV of output at ss,
+1.62 V, 85 C over the lowest 25 MHz of the band. Row held_low_band_amplitude on the trim bench reads the held code
+from the tuning that places 2400 MHz up to mid band at that condition, and on commit 54b7aa6 it read 107.66 mV at
+slow (code 4, 0.749 V), 188.43 mV at tt and 222.59 mV at fast (``signoff sim signoff/honquad.toml trim --corner
+tt,slow,fast``). Only lo at 0.9 V and the crossings' lo at slow_hot had judged the amplitude, at 219 mV there.
+
+The tank's DC level sat near 0.59 V there, and the core swing was least where the varactors cross the steep part of
+their C-V curve, which at hot, low supply is the tuning that places the lower band edge. The I core fell from 337 mV at
+0.9 V to 227 mV at 0.75 V, and the doubler's output fell faster still. ct is vbias less the doubler's Vgs, and vbias
+cannot rise without taking the mirror's headroom (Bias headroom at low supply), so the doubler's Vgs was the lever.
+Edits of the extracted netlist at ss, 1.62 V, 85 C, code 4, 0.75 V (records of 100 to 130 ns) gave:
+
+=====================================  =======  ======  =======  ==========
+Doubler pair and gate MIMs             Output   Core    ct       Output f
+=====================================  =======  ======  =======  ==========
+W=20 each, 14 um (as drawn before)  108 mV   227 mV  0.592 V  2400.4 MHz
+W=40 each, 14 um                       333 mV   288 mV  0.679 V  2394.1 MHz
+W=40 each, 20 um                       371 mV   286 mV  0.682 V  2393.2 MHz
+W=60 each, 24 um                       494 mV   300 mV  0.725 V  2385.8 MHz
+=====================================  =======  ======  =======  ==========
+
+The wider pair runs at a lower current density, so its lower Vgs lifts ct under the same vbias, and its lower
+overdrive makes the pair switch harder for the same gate swing, which raises the second-harmonic current. W=40 with
+20 um gate MIMs was drawn: it moved the band by about 8 MHz where W=60 moved it by 15 MHz. The trim keeps codes 7, 4
+and 11 at tt, slow and fast, with margins of 45.5, 41.0 and 37.2 MHz, and the row reads 539.3, 402.3 and 521.1 mV
+(``signoff sim signoff/honquad.toml trim --corner tt,slow,fast`` on commit d075586).
+
+The wider pair's gate MIMs and gate capacitance load vbias twice as much while it comes up, and ct falls under the
+running tails until it does. Start-up at slow took 157.2 ns against the 150 ns row, because vbias reached only 0.81 V
+by 40 ns against 0.96 V before. The vbias boost device is now W=40 instead of W=20, which brings vbias to 1.23 V by
+30 ns without overshoot at slow (W=60 overshot to 1.48 V). Start-up at slow reads 105.4 ns, and 95.6 ns at slow_hot
+where it read 222.4 ns before (``signoff sim`` of bench startup on commit 247364c).
 
 Frequency settling
 ------------------

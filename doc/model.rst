@@ -81,21 +81,20 @@ Parameters
 ----------
 
 The defaults are the tt fit on the extracted core, and model/corner_fits.json holds the fit of each corner, which the
-model bench checks. Both come from ``make model-fit`` (``signoff sim signoff/honquad.toml model --corner
-tt,slow,fast --samples 0`` on commit 67d49da, when bench model_fit was named model; the circuit has not changed
-since). For another corner, put its parameters on the .model line.
+model bench checks. Both come from ``make model-fit`` (``signoff sim signoff/honquad.toml model_fit --corner
+tt,slow,fast --samples 0`` on commit 247364c). For another corner, put its parameters on the .model line.
 
 =================  ====  ===========  ===========  ===========  ===============================================
 Parameter          Unit  tt, default  slow         fast         Meaning
 =================  ====  ===========  ===========  ===========  ===============================================
 l_tank             H     11n          11n          11n          Differential coil, held at its drawn value
-c_fixed            F     1.24895p     1.35089p     1.15008p     Tank capacitance at code 0 and vtune = v_var
-c_lsb              F     42.2457f     48.9649f     36.1752f     Capacitance of the bank's LSB
-c_var              F     221.725f     219.169f     221.491f     Varactor swing over its S
-v_var              V     0.934583     0.873449     1.00117      Centre of the S
-w_var              V     0.262515     0.259773     0.257953     Width of the S
-amplitude          V     0.508        0.524        0.468        Differential peak at 2f, median of the fit runs
-fund_rejection_db  dB    44.56        41.64        47.62        Fundamental below 2f, least of the fit runs
+c_fixed            F     1.25653p     1.35712p     1.15908p     Tank capacitance at code 0 and vtune = v_var
+c_lsb              F     42.7115f     49.6110f     36.4379f     Capacitance of the bank's LSB
+c_var              F     225.292f     223.864f     223.084f     Varactor swing over its S
+v_var              V     0.941864     0.882049     1.00440      Centre of the S
+w_var              V     0.265016     0.259917     0.269319     Width of the S
+amplitude          V     0.765        0.752        0.758        Differential peak at 2f, median of the fit runs
+fund_rejection_db  dB    45.25        47.18        54.39        Fundamental below 2f, least of the fit runs
 tau_amp            s     2n                                     Growth and decay time of the circle
 t_rise             s     100p                                   Rise time of div8
 v_edge             V     10m                                    Width of the input threshold
@@ -121,13 +120,13 @@ neighbouring bits unequal.
 ======  =================  ===================  =======================  ========================  ===========
 Corner  Fit residual, rms  Fit residual, worst  Model at code 8, 0.9 V   Transistors at code 8      Worst check
 ======  =================  ===================  =======================  ========================  ===========
-tt      0.051%             0.072%               2398.3 MHz               2392.9 MHz                0.231%
-slow    0.037%             0.054%               2306.5 MHz               2305.4 MHz                0.048%
-fast    0.056%             0.098%               2494.0 MHz               2485.5 MHz                0.349%
+tt      0.056%             0.089%               2387.5 MHz               2383.2 MHz                0.182%
+slow    0.035%             0.062%               2296.7 MHz               2296.4 MHz                0.048%
+fast    0.073%             0.115%               2484.9 MHz               2476.2 MHz                0.361%
 ======  =================  ===================  =======================  ========================  ===========
 
 The worst check is the largest magnitude of the model's error against the transistors at codes 5, 8 and 10, all
-from the fit runs on commit 67d49da.
+from the fit runs on commit 247364c.
 
 The check
 ---------
@@ -153,7 +152,7 @@ Limits
 - The parameters hold at the corner that they were fitted at. The supply and the temperature do not enter the
   equations, so a supply step or a temperature sweep needs another fit.
 - The amplitude and the rejection are constants. On the transistors the output amplitude moves with the code and the
-  tuning (133 to 571 mV over the fit points at tt on commit 67d49da), and the rejection does not include mismatch.
+  tuning (375 to 889 mV over the fit points at tt on commit 247364c), and the rejection does not include mismatch.
 - The tanh is symmetric, while the varactor's S rises faster below its centre than it flattens above it. The fit
   residual stays within 0.1% at the fit points. Between them the model is compared with the transistors only at
   codes 5, 8 and 10 with 0.9 V tuning.
