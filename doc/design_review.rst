@@ -226,3 +226,8 @@ signoff/pending.
      - /usr/bin/time around .ci/run on a clean clone of commit 1094db7: 20,571 s on six cores, and a two-core run of
        the same commit was still in the lo runs after 78 minutes, so the bar is not met and row ci_time stays in
        signoff/pending.
+   * - R5-2
+     - The clamped ct replica left the held code under 150 mV near the band's low edge at ss, 1.62 V, 85 C.
+     - serious
+     - A doubler pair twice as wide lifts ct by its lower Vgs (Design failures).
+     - Row held_low_band_amplitude on bench trim.

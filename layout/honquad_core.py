@@ -473,7 +473,8 @@ def draw_band_bank(layout):
 
 PAIR_Y = 7.4
 PAIR_FINGER = 10.0
-GATE_CAP = 20.0
+PAIR_LENGTH = 0.18
+GATE_CAP = 14.0
 GATE_X = 6.0
 GATE_Y = 3.5
 RETURN_CAP = 28.0
@@ -488,7 +489,8 @@ PAIR = ["dummy", "a", "b", "b", "a", "a", "b", "b", "a", "dummy"]
 def doubler_pair(draw, y):
     """Pair on one diffusion: gate pads below, drains bussed to out above, sources tied to the well tap and ct."""
     top = y + PAIR_FINGER
-    columns, gates = mos_row(draw, -2.565, y, PAIR_FINGER, PAIR, kind="nlvt")
+    left = -(len(PAIR) * (PAIR_LENGTH + SD) + SD) / 2
+    columns, gates = mos_row(draw, left, y, PAIR_FINGER, PAIR, length=PAIR_LENGTH, kind="nlvt")
 
     # draw the gate fingers and their pads
     # The a pads sit on the upper row and the b pads on the lower one, so each b finger passes between a pads.
