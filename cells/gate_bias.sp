@@ -39,8 +39,8 @@ xreptail reptail vgsw vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.69
 * the supply. The triode alone let ct rise by 0.14 V from -40 to 85 C, as its mobility fell, and vbias left the 60 uA
 * mirror device only 0.10 V at ss, 1.62 V, 85 C. A wide diode beside it takes over as it warms, so the replica's ct
 * stays near 0.56 V and vbias under 1.38 V at every process and temperature at 1.62 V. The doublers run at a lower
-* Vgs than the replica, so the tanks sit 0.06 to 0.09 V above the replica's ct.
-xrepdoubler vbias vbias repct repct sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=3 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ doubler length, 20 uA/um in 1 um fingers, against the doubler's 18.75 uA/um in 10 um fingers
+* Vgs than the replica, so the tanks sit above the replica's ct.
+xrepdoubler vbias vbias repct repct sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=3 ad=0.58 as=0.58 pd=3.16 ps=3.16 $ 20 uA/um in 1 um fingers, against the doubler's 18.75 uA/um in 10 um fingers of 0.18 um
 xrepct repct vbias vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=4 nf=3 ad=0.64 as=0.64 pd=3.36 ps=3.36 $ long, sets ct at the cold end
 xrepclamp repct repct vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=4.64 pd=37.16 ps=37.16 $ clamps the replica's ct from about 0 C up, its falling threshold against the triode's falling mobility
 * The replica's body is its source, as in the doubler, so it needs its own isolated p-well when drawn.

@@ -28,9 +28,10 @@ names the run that set it, on the schematic.
      - Body effect at 0.8 V of source added about 0.2 V of Vgs
    * - Doubler pair
      - nfet_01v8_lvt pair
-     - W=40 L=0.15 each in four 10 um fingers, gates coupled through 20 x 20 um MIMs
-     - At W=20 the held code gave 107.7 mV of output at ss, 1.62 V, 85 C near the band's low edge. The wider pair's
-       lower Vgs lifts ct under the same vbias (Design failures, Output amplitude at hot, low supply)
+     - W=40 L=0.18 each in four 10 um fingers, gates coupled through 14 x 14 um MIMs
+     - At W=20 L=0.15 the held code gave 107.7 mV of output at ss, 1.62 V, 85 C near the band's low edge. The wider
+       pair's lower Vgs lifts ct under the same vbias, and the longer channel keeps a supply step out of ct (Design
+       failures, Output amplitude at hot, low supply)
    * - Tail unit
      - W=4 L=0.5
      - W=8 L=0.5, 30 units a core
@@ -63,7 +64,7 @@ names the run that set it, on the schematic.
        hold vbias against the supply, and vvar at 150 uA to settle the varactor gates within the start-up time
    * - Tank DC level
      - about 0.8 V at slow
-     - 0.674, 0.614 and 0.704 V quiescent at tt, slow and fast (ct of bench gate_bias on commit 247364c)
+     - 0.639, 0.605 and 0.607 V quiescent at tt, slow and fast (ct of bench gate_bias on commit f62372b)
      - The ct replica is clamped so that the vbias mirror keeps 0.2 V at 1.62 V and 85 C, and the doubler pair's
-       lower Vgs lifts the tanks 0.06 to 0.09 V above the replica (Design failures, Bias headroom at low supply, and
-       Output amplitude at hot, low supply)
+       lower Vgs lifts the tanks above the replica (Design failures, Bias headroom at low supply, and Output
+       amplitude at hot, low supply)

@@ -423,7 +423,7 @@ Edits of the extracted netlist at ss, 1.62 V, 85 C, code 4, 0.75 V (records of 1
 =====================================  =======  ======  =======  ==========
 Doubler pair and gate MIMs             Output   Core    ct       Output f
 =====================================  =======  ======  =======  ==========
-W=20 each, 14 um (as drawn before)  108 mV   227 mV  0.592 V  2400.4 MHz
+W=20 each, 14 um (as drawn before)     108 mV   227 mV  0.592 V  2400.4 MHz
 W=40 each, 14 um                       333 mV   288 mV  0.679 V  2394.1 MHz
 W=40 each, 20 um                       371 mV   286 mV  0.682 V  2393.2 MHz
 W=60 each, 24 um                       494 mV   300 mV  0.725 V  2385.8 MHz
@@ -431,15 +431,25 @@ W=60 each, 24 um                       494 mV   300 mV  0.725 V  2385.8 MHz
 
 The wider pair runs at a lower current density, so its lower Vgs lifts ct under the same vbias, and its lower
 overdrive makes the pair switch harder for the same gate swing, which raises the second-harmonic current. W=40 with
-20 um gate MIMs was drawn: it moved the band by about 8 MHz where W=60 moved it by 15 MHz. The trim keeps codes 7, 4
-and 11 at tt, slow and fast, with margins of 45.5, 41.0 and 37.2 MHz, and the row reads 539.3, 402.3 and 521.1 mV
-(``signoff sim signoff/honquad.toml trim --corner tt,slow,fast`` on commit d075586).
+20 um gate MIMs was drawn first, since it moved the band by about 8 MHz where W=60 moved it by 15 MHz. The row then
+read 539.3, 402.3 and 521.1 mV at tt, slow and fast (commit d075586), but two other rows moved:
 
-The wider pair's gate MIMs and gate capacitance load vbias twice as much while it comes up, and ct falls under the
-running tails until it does. Start-up at slow took 157.2 ns against the 150 ns row, because vbias reached only 0.81 V
-by 40 ns against 0.96 V before. The vbias boost device is now W=40 instead of W=20, which brings vbias to 1.23 V by
-30 ns without overshoot at slow (W=60 overshot to 1.48 V). Start-up at slow reads 105.4 ns, and 95.6 ns at slow_hot
-where it read 222.4 ns before (``signoff sim`` of bench startup on commit 247364c).
+- Start-up at slow took 157.2 ns against the 150 ns row. The larger gate MIMs and gate capacitance load vbias twice as
+  much while it comes up, and ct falls under the running tails until it does, so vbias reached only 0.81 V by 40 ns
+  against 0.96 V before. The vbias boost device is now W=40 instead of W=20 (W=60 overshot to 1.48 V at slow).
+- make crossings (commit 318c968) gave a supply-step deviation of 1.993 MHz at slow against the 2 MHz row (1.257 MHz
+  before) and 1.7 to 1.97 MHz at the low-supply crossings. The step lifted ct by 6.9 mV within 1 ns and 9.6 mV at 3 to
+  5 ns, against 3.8 and 5.5 mV before. Through 5.5 kohm the 20 um MIMs held each doubler gate to its tank for about
+  5 ns, so the pair's Vgs did not fall while its drain current rose with the step. Reruns of the slow supply-step pair
+  with the extracted netlist edited gave 1.491 MHz with 14 um gate MIMs, 1.784 MHz with 2.75 kohm gate resistors and
+  1.241 MHz with 14 um gate MIMs and a 0.18 um length, which lets the drain push less current into ct. At the slow
+  held code's band edge (0.779 V) the same edits read 403.1, 363.6 and 324.9 mV of output.
+
+The pair is now drawn at W=40 L=0.18 with 14 um gate MIMs. On commit f62372b the trim keeps codes 7, 4 and 11 at
+tt, slow and fast, with coverage margins of 43.7, 39.8 and 34.7 MHz and held margins of 40.1, 31.9 and 34.7 MHz, and
+row held_low_band_amplitude reads 450.6, 320.2 and 465.9 mV (``signoff sim signoff/honquad.toml trim``). Start-up at
+slow reads 89.7 ns, and the supply-step deviation 0.972, 1.252 and 0.665 MHz (``signoff sim`` of benches startup and
+supply_step on the same commit).
 
 Frequency settling
 ------------------
