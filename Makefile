@@ -120,9 +120,9 @@ LOW_SUPPLY_RUNS := slow_hot/gate_bias slow_hot/supply_step fast_low_supply/gate_
 	typical_hot_low_supply/gate_bias typical_hot_low_supply/supply_step \
 	sf_cold/gate_bias sf_hot/gate_bias fs_cold/gate_bias fs_hot/gate_bias
 
-# The low drive lies under the smallest core amplitude that lo measured at the crossings, 290.5 mV differential peak
-# on the extracted core (``signoff sim crossings/honquad_crossings.toml lo --corner slow_hot`` with the clamped ct
-# replica of commit f8b83c5 and the earlier 13.2 um centring halves), below the prescaler bench's own drive.
+# The low drive lies under the smallest core amplitude that lo measured at the crossings, 344.1 mV differential peak
+# on the extracted core (``signoff sim crossings/honquad_crossings.toml lo --corner fast_low_supply`` in make
+# crossings on commit b4d4552), below the prescaler bench's own drive.
 ARGS_prescaler := --at fin=1.6e9
 ARGS_prescaler_low_drive := --at fin=1.6e9 --at ain=0.280
 ARGS_trim_no_overlap := --at mim_overlap=0

@@ -197,26 +197,21 @@ def low_band_points(point, ends, guess):
                 visited[vtune] = point(vtune)
             if (visited[vtune][0] >= trim.BAND_LOW_MHZ) != (direction < 0):
                 break
-        below = max(v for v, (f, _) in visited.items() if f < trim.BAND_LOW_MHZ)
-        above = min(v for v, (f, _) in visited.items() if f >= trim.BAND_LOW_MHZ)
+        # Place the edge by the secant inside the narrowest bracket
         landed = [v for v, result in visited.items() if on_edge(result)]
-
-        # Place the edge by the secant inside the bracket
-        for _ in range(0 if landed else MAX_EDGE_TRIES):
+        tries = 0
+        while not landed:
+            if tries == MAX_EDGE_TRIES:
+                raise BenchError(f"no tuning within {EDGE_TOLERANCE_MHZ:g} MHz of {trim.BAND_LOW_MHZ:g} MHz after"
+                                 f" {MAX_EDGE_TRIES} tries")
+            tries += 1
+            below = max(v for v, (f, _) in visited.items() if f < trim.BAND_LOW_MHZ)
+            above = min(v for v, (f, _) in visited.items() if f >= trim.BAND_LOW_MHZ)
             low_f, high_f = visited[below][0], visited[above][0]
             edge = round(below + (trim.BAND_LOW_MHZ - low_f) / (high_f - low_f) * (above - below), 4)
             if edge not in visited or visited[edge][1] is None:
                 visited[edge] = point(edge)
-            if on_edge(visited[edge]):
-                landed = [edge]
-                break
-            if visited[edge][0] < trim.BAND_LOW_MHZ:
-                below = edge
-            else:
-                above = edge
-        if not landed:
-            raise BenchError(f"no tuning within {EDGE_TOLERANCE_MHZ:g} MHz of {trim.BAND_LOW_MHZ:g} MHz after"
-                             f" {MAX_EDGE_TRIES} tries")
+            landed = [edge] if on_edge(visited[edge]) else []
         edge = landed[0]
 
     # Step up to mid band from the edge, reusing the walk's points

@@ -52,11 +52,11 @@ The analog cell honquad:
      - Varactor well voltage. A higher voltage raises the frequency
    * - ti_p, ti_n, ct_i
      - coil
-     - about 0.8 V
+     - about 0.6 V
      - I tank nodes and the centre tap of the I coil
    * - tq_p, tq_n, ct_q
      - coil
-     - about 0.8 V
+     - about 0.6 V
      - Q tank nodes and the centre tap of the Q coil
    * - outp, outn
      - out

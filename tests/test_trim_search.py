@@ -269,3 +269,12 @@ def test_a_step_on_the_edge_needs_no_bracket():
     points, calls = sweep(lambda vtune: curve(vtune) + shift, 0.8)
     assert calls[:2] == [0.8, 0.85]
     assert points[0][0] == 0.8
+
+
+def test_low_band_points_refuse_an_edge_that_the_secant_cannot_place():
+    # The output jumps across the edge, so no tuning lies within the tolerance of it
+    def jump(vtune):
+        return 2380.0 + 10.0 * vtune + 30.0 * (vtune > 0.777)
+
+    with pytest.raises(bench.BenchError, match="no tuning within"):
+        sweep(jump, 0.8)

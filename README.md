@@ -29,8 +29,8 @@ by 8 for a counter, so that a tester can choose the band code.
 | test_en | in | CMOS | High, while en is high, turns on both clock buffers and the divider |
 | b3, b2, b1, b0 | in | CMOS, static | Band code, b3 the MSB; a set bit adds capacitance and lowers the frequency |
 | vtune | in | 0.2 to 1.6 V | Varactor well voltage; a higher voltage raises the frequency |
-| ti_p, ti_n, ct_i | coil | about 0.8 V | I tank nodes and the I coil's centre tap (the I doubler's source) |
-| tq_p, tq_n, ct_q | coil | about 0.8 V | Q tank nodes and the Q coil's centre tap |
+| ti_p, ti_n, ct_i | coil | about 0.6 V | I tank nodes and the I coil's centre tap (the I doubler's source) |
+| tq_p, tq_n, ct_q | coil | about 0.6 V | Q tank nodes and the Q coil's centre tap |
 | outp, outn | out | about vdd | Differential 2.44 GHz output into the output coil, whose centre tap is on vdd |
 | div8 | out | CMOS | I core frequency divided by 8 in test mode, low otherwise |
 
