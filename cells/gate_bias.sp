@@ -80,8 +80,8 @@ xswitchgsw vgsw boostb boostgsw vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 a
 xswitchbias vbias boostb boostbias vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches its source device
 
 * boost vvar for longer after en rises
-* The four varactor-gate networks charge through 11 kohm with a time constant near 28 ns, so vvar needs a longer
-* boost of its own. The multiplier sinks what the gates do not take, so vvar overshoots during the boost and the
+* The four varactor-gate networks charge through 5.5 kohm and 2.4 pF each, which takes several of their time
+* constants, so vvar needs a longer boost of its own. The multiplier sinks what the gates do not take, so vvar overshoots during the boost and the
 * gates come up faster. The delay is res_high_po and MIM as the networks are, so the two track over the corners.
 xvardelayres en vardelayed vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
 xvardelaycap vardelayed vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF, 135 ns

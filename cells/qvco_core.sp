@@ -38,15 +38,15 @@ xtail tail vtail vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16
 * varactors
 * the MIM in series moves the varactor's C-V step to mid tuning, with the gates held at vvar
 * Each MIM has its top plate on the varactor gate and its bottom plate on the tank.
-* The gates are held through 11 kohm, a time constant near 28 ns, so that a step of the tank's DC level after a
-* supply step leaves them sooner than through 22 kohm (near 55 ns). 5.5 kohm left less of the step still, but with it
-* start-up at slow took 141 ns against 113.
+* The gates are held through 5.5 kohm, a time constant near 14 ns, so that what the growing swing and a supply step
+* push into them leaves soon. Through 11 kohm the wider doubler pair's stronger push left the lo record at slow
+* drifting by 0.031 to 0.035%, and through 22 kohm a supply step stayed on the gates for about 55 ns.
 xcv_p1 gv_p tp sky130_fd_pr__cap_mim_m3_1 w=25 l=20
 xcv_p2 gv_p tp sky130_fd_pr__cap_mim_m3_1 w=25 l=20
 xcv_n1 gv_n tn sky130_fd_pr__cap_mim_m3_1 w=25 l=20
 xcv_n2 gv_n tn sky130_fd_pr__cap_mim_m3_1 w=25 l=20
-xrv_p gv_p vvar vss sky130_fd_pr__res_high_po w=0.35 l=10.5
-xrv_n gv_n vvar vss sky130_fd_pr__res_high_po w=0.35 l=10.5
+xrv_p gv_p vvar vss sky130_fd_pr__res_high_po w=0.35 l=5.25
+xrv_n gv_n vvar vss sky130_fd_pr__res_high_po w=0.35 l=5.25
 * 100 um^2 per side in twenty 0.5 um fingers, which keep the well resistance low
 * The fingers are written one by one as they are drawn, alternating between the sides, because the kit's LVS
 * setup adds parallel fingers by w and knows no vm.

@@ -127,220 +127,10 @@ capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low).
 Results
 -------
 
-Every figure below comes from one clean-clone CI run (``HOME=$(mktemp -d) CI=true bash .ci/run``) on commit c02d3db,
-before the ct replica was clamped and the band re-centred. The README's results table gives the figures of the
-clean-clone CI run on commit c7b0b7d, which replace these.
-"Extracted" means the drawn core as Magic extracts it (capacitance only), with the gate bias, the clock buffers and
-the divider as schematics with estimated wire loads. "Schematic" means a bench of the buffer and divider alone,
-driven from a 300 ohm sine. "Model" means the Verilog-A model fitted on the extracted core at that corner, and
-"routed" the count logic after the OpenROAD flow on sky130hd. Rows over mismatch give the worst of ten samples.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 16 13 13 13 15
-
-   * - Figure
-     - Limit
-     - tt
-     - slow
-     - fast
-     - Simulated on
-   * - Output frequency at 0.9 V, chosen code
-     - 2.400 to 2.4835 GHz at tt
-     - 2.4464 GHz (code 9)
-     - 
-     - 
-     - extracted (bench lo)
-   * - Band coverage margin of the trimmed code
-     - at least 0 MHz
-     - 42.7 MHz (code 10)
-     - 37.3 MHz (code 7)
-     - 43.2 MHz (code 14)
-     - extracted (bench trim)
-   * - Coverage of the code trimmed at 27 C, 1.8 V and held
-     - at least 0 MHz
-     - 40.5 MHz (code 10)
-     - 33.6 MHz (code 7)
-     - 43.1 MHz (code 14)
-     - extracted (bench trim)
-   * - Output over I core frequency
-     - 1.999 to 2.001
-     - 1.9999
-     - 1.9999
-     - 1.9999
-     - extracted (bench lo)
-   * - Output amplitude, differential peak
-     - at least 150 mV
-     - 589 mV
-     - 591 mV
-     - 501 mV
-     - extracted (bench lo)
-   * - Drawn core alone: output amplitude
-     - at least 150 mV
-     - 607 mV
-     - 639 mV
-     - 622 mV
-     - extracted (bench core)
-   * - Fundamental rejection, worst of 10 samples
-     - at least 20 dB
-     - 44.4 dB
-     - 43.2 dB
-     - 44.1 dB
-     - extracted (bench lo, mismatch)
-   * - Quadrature error, worst of 10 samples
-     - at most 5 deg
-     - 2.47 deg
-     - 2.59 deg
-     - 2.42 deg
-     - extracted (bench lo, mismatch)
-   * - Start-up to 90% amplitude
-     - at most 150 ns at slow
-     - 
-     - 115.1 ns
-     - 
-     - extracted (bench startup)
-   * - Prescaler ratio at 1.0 and 1.35 GHz
-     - 7.99 to 8.01
-     - 8.000
-     - 8.000
-     - 8.000
-     - schematic (bench prescaler)
-   * - Prescaler ratio at 1.6 GHz
-     - 7.99 to 8.01
-     - 8.000
-     - 8.000
-     - 8.000
-     - schematic (bench prescaler)
-   * - Supply power, normal mode
-     - at most 6.5 mW at tt
-     - 6.12 mW
-     - 
-     - 
-     - extracted (bench lo)
-   * - Model against the extracted core at code 8, 0.9 V
-     - at most 1%
-     - 0.131%
-     - 0.121%
-     - 0.332%
-     - model (bench model)
-   * - Decoded count around the model, 16-cycle gate
-     - at most 2 counts at tt
-     - 0.035 counts
-     - 
-     - 
-     - model and RTL (bench cosim)
-   * - Decoded count on the whole circuit, 2-cycle gate
-     - at most 1 count
-     - 0.01 counts
-     - 0.12 counts
-     - 0.19 counts
-     - extracted and RTL (bench testmode_count)
-   * - Failed checks of the logic testbench
-     - 0
-     - 0
-     - 
-     - 
-     - RTL (bench logic)
-   * - Outputs unknown after reset
-     - 0
-     - 0
-     - 
-     - 
-     - RTL (bench logic)
-   * - Setup slack, slow Liberty corner
-     - at least 0 ns
-     - 1.398 ns
-     - 
-     - 
-     - routed (bench flow)
-   * - Hold slack, slow Liberty corner
-     - at least 0 ns
-     - 0.243 ns
-     - 
-     - 
-     - routed (bench flow)
-   * - Setup slack, fast Liberty corner
-     - at least 0 ns
-     - 3.921 ns
-     - 
-     - 
-     - routed (bench flow)
-   * - Hold slack, fast Liberty corner
-     - at least 0 ns
-     - 0.126 ns
-     - 
-     - 
-     - routed (bench flow)
-   * - Routing and DRC violations of the logic
-     - 0
-     - 0
-     - 
-     - 
-     - routed (bench flow)
-   * - Phase noise at 1 MHz, estimate from .noise (stretch)
-     - at most -105 dBc/Hz
-     - -104.55
-     - -106.00
-     - -104.24
-     - extracted (bench noise)
-   * - FOM, estimate (stretch)
-     - at most -166 dBc/Hz
-     - -164.5
-     - -166.3
-     - -163.9
-     - extracted (bench noise)
-   * - Output spread between the two starts, same rotation
-     - at most 1 MHz
-     - 0.41 MHz
-     - 0.35 MHz
-     - 0.28 MHz
-     - extracted (bench rotation)
-   * - Test mode: core over div8, worst of codes 0, 8 and 15
-     - 7.99 to 8.01
-     - 8.0014
-     - 8.0014
-     - 8.0012
-     - extracted (bench testmode)
-   * - Test mode: pull of the core frequency
-     - at most 0.1%
-     - 0.029%
-     - 0.017%
-     - 0.041%
-     - extracted (bench testmode)
-   * - Stack current rise when oscillating
-     - at most 10%
-     - 2.0%
-     - 3.6%
-     - 1.3%
-     - extracted (bench lo)
-   * - Tail headroom of the quiescent stack
-     - at least 0.15 V
-     - 0.219 V
-     - 0.163 V
-     - 0.269 V
-     - extracted (bench gate_bias)
-   * - Tank load change between modes, each side
-     - at most 6 fF
-     - 2.34 fF
-     - 1.73 fF
-     - 2.99 fF
-     - schematic (bench buffer_load)
-   * - Peak output deviation after a 50 mV, 1 ns supply step
-     - at most 2 MHz
-     - 1.33 MHz
-     - 1.61 MHz
-     - 1.14 MHz
-     - extracted (bench supply_step)
-   * - Static supply pushing at code 9, 0.9 V
-     - none
-     - -7.5 MHz/V
-     - -7.9 MHz/V
-     - -6.2 MHz/V
-     - extracted (bench supply_step)
-
-Every binding row is met at every corner. The stretch rows (phase noise and FOM), which gate nothing, miss where the
-table shows; the shorter gate networks, which meet the supply-step row, cost about 0.7 dB of the phase-noise
-estimate at tt against the 22 kohm networks. An empty cell means the row is judged only at the corner shown.
+The README's results table gives every figure of the specification and of the project's own rows at tt, slow and
+fast, with the code and tuning of each amplitude figure and the run that made it. The corner crossings (ss and ff at
+1.62 V and 85 C, the passives against the transistors, and the skewed processes) are in Corner crossings. The
+plots below come from the runs named under each of them.
 
 Tuning
 ------
@@ -387,7 +177,7 @@ tanks' DC level is set against vss and not against the supply. A supply step sti
 doublers' drains and the bias mirrors. The plot shows the output frequency after a 50 mV step on a 1 ns edge, against
 the same run without the step, at code 9 and 0.9 V. The static pushing is the settled change over the step.
 
-The doubler gates are biased through 5.5 kohm and the varactor gates through 11 kohm, so that a step of the tanks'
+The doubler gates and the varactor gates are biased through 5.5 kohm, so that a step of the tanks'
 DC level leaves the gates within tens of nanoseconds instead of being fed back and held. The static pushing is
 -7.5, -7.9 and -6.2 MHz/V at tt, slow and fast (bench supply_step, CI run on commit c02d3db). The peak deviation
 within 300 ns of the step is in the results table.

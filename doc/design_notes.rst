@@ -342,8 +342,8 @@ by 1 nF each (a bound, not a circuit) and both networks at 5.5 and 2.75 kohm, th
 alone 1.0 MHz, with vbias held alone 0.8 MHz. These bound runs, and the finger run below, were made without the
 sign-off's ngspice start-up file, which moved the core frequency by 0.2%, so they give directions, not figures.
 
-The networks are now shorter. The doubler gates are held through 5.5 kohm and the varactor gates through 11 kohm, and
-vvar has 8 pF of decoupling in place of 4 pF, which halves the step that the vvar mirror's drain junction and overlap
+The networks were made shorter. The doubler gates were held through 5.5 kohm and the varactor gates through 11 kohm
+(5.5 kohm since, Output amplitude at hot, low supply), and vvar has 8 pF of decoupling in place of 4 pF, which halves the step that the vvar mirror's drain junction and overlap
 pass to it. Bench supply_step gives 1.610, 1.332 and 1.136 MHz at slow, tt and fast and a pushing of -7.9, -7.5 and
 -6.2 MHz/V; start-up at slow takes 115.1 ns (bench startup), and vvar settles in 139.1, 101.2 and 143.0 ns at tt, slow
 and fast (bench gate_bias). The output amplitude at tt falls from 660 to 593 mV and the phase-noise estimate at tt

@@ -28,7 +28,7 @@ signoff/pending.
    * - DR-2
      - The varactor tuned only below 0.7 V with its gate on the tank.
      - serious
-     - Each varactor gate is coupled through 2.03 pF of MIM and held at vvar (about 1.2 V) through 11 kohm.
+     - Each varactor gate is coupled through 2.03 pF of MIM and held at vvar (about 1.2 V) through 5.5 kohm.
      - ``make tuning`` at tt, slow and fast, recorded in Tuning curves; rows output_frequency_typical and
        band_coverage.
    * - DR-3
@@ -119,7 +119,7 @@ signoff/pending.
        varactor gates, the output by -10.7 MHz after 21 ns at tt, about 300 degrees of output phase in all.
      - serious
      - vbias comes from a replica of the doubler on a replica of ct, fed from iref, so the tank's DC level is set
-       against vss, and the doubler and varactor gates are held through 5.5 and 11 kohm, so that a step of that
+       against vss, and the doubler and varactor gates are held through 5.5 kohm, so that a step of that
        level is neither fed back nor held on the varactors (Design failures, Supply step).
      - Row supply_step_deviation on bench supply_step at tt, slow and fast, against a run without the step: 1.33,
        1.61 and 1.14 MHz against 2 MHz in the clean-clone CI run on commit c02d3db.

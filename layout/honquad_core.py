@@ -268,7 +268,7 @@ CHANNEL = 3.2
 ROW3 = 11.0
 STRAP_Y = 42.5
 RES_BOTTOM = 1.22
-VARACTOR_RES = 10.5
+VARACTOR_RES = 5.25
 # the switch-gate and coupling-bias resistors, whose length sets the row of six
 ROW_RES = 21.0
 BANK_RES = 40.0
@@ -778,7 +778,7 @@ def draw_qvco_core(layout):
     draw.via_stack(54.3, 25.95, 54.85, 26.45, 2, 4)
 
     # place the bias resistors rv_p, rx_n, rb_n, rb_p, rx_p and rv_n
-    # The varactor-gate resistors are half as long and stand at the top of the row, so their gate ends stay where the
+    # The varactor-gate resistors are a quarter as long and stand at the top of the row, so their gate ends stay where the
     # long ones' are; a met1 strip takes their vvar ends down to the bus.
     order = ["gv_p", "gsw_n", "xc_n", "xc_p", "gsw_p", "gv_n"]
     heads = []
