@@ -445,11 +445,20 @@ read 539.3, 402.3 and 521.1 mV at tt, slow and fast (commit d075586), but two ot
   1.241 MHz with 14 um gate MIMs and a 0.18 um length, which lets the drain push less current into ct. At the slow
   held code's band edge (0.779 V) the same edits read 403.1, 363.6 and 324.9 mV of output.
 
-The pair is now drawn at W=40 L=0.18 with 14 um gate MIMs. On commit f62372b the trim keeps codes 7, 4 and 11 at
-tt, slow and fast, with coverage margins of 43.7, 39.8 and 34.7 MHz and held margins of 40.1, 31.9 and 34.7 MHz, and
-row held_low_band_amplitude reads 450.6, 320.2 and 465.9 mV (``signoff sim signoff/honquad.toml trim``). Start-up at
-slow reads 89.7 ns, and the supply-step deviation 0.972, 1.252 and 0.665 MHz (``signoff sim`` of benches startup and
-supply_step on the same commit).
+The pair was then drawn at W=40 L=0.18 with 14 um gate MIMs. On commit f62372b the trim kept codes 7, 4 and 11 at
+tt, slow and fast, with coverage margins of 43.7, 39.8 and 34.7 MHz and held margins of 40.1, 31.9 and 34.7 MHz, row
+held_low_band_amplitude read 450.6, 320.2 and 465.9 mV, start-up at slow 89.7 ns and the supply-step deviation 0.972,
+1.252 and 0.665 MHz (``signoff sim`` of benches trim, startup and supply_step).
+
+The clean-clone CI on commit d6afbee then missed row frequency_drift at slow, 0.0345% against 0.03% at lo's code 3.
+The lo record at slow, code 4, 0.9 V read 0.0309% on that netlist against 0.0230% on the netlist of commit 54b7aa6,
+because the wider pair pushes vvar and the varactor gates further as the swing grows (over the record they fell by
+0.95 and 1.94 mV against 0.69 and 1.57 mV) and they give it back through their 11 kohm networks. With those resistors
+edited in the extracted netlist the record read 0.0264 and 0.0236% at codes 3 and 4 through 7.35 kohm, and 0.0217 and
+0.0195% through 5.5 kohm. Start-up at slow, which had kept the varactor gates at 11 kohm (Supply step), now had room,
+so the varactor gates are held through 5.5 kohm. On commit 3d85f50 lo reads a drift of 0.0218% at slow, start-up at
+slow 91.5 ns and the supply-step deviation 1.151 MHz at slow (``signoff sim``). The results table in the README gives
+the figures of the whole sign-off on the final circuit.
 
 Frequency settling
 ------------------

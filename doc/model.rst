@@ -82,19 +82,19 @@ Parameters
 
 The defaults are the tt fit on the extracted core, and model/corner_fits.json holds the fit of each corner, which the
 model bench checks. Both come from ``make model-fit`` (``signoff sim signoff/honquad.toml model_fit --corner
-tt,slow,fast --samples 0`` on commit f62372b). For another corner, put its parameters on the .model line.
+tt,slow,fast --samples 0`` on commit 3d85f50). For another corner, put its parameters on the .model line.
 
 =================  ====  ===========  ===========  ===========  ===============================================
 Parameter          Unit  tt, default  slow         fast         Meaning
 =================  ====  ===========  ===========  ===========  ===============================================
 l_tank             H     11n          11n          11n          Differential coil, held at its drawn value
-c_fixed            F     1.25904p     1.35865p     1.16291p     Tank capacitance at code 0 and vtune = v_var
-c_lsb              F     42.5015f     49.4288f     36.2410f     Capacitance of the bank's LSB
-c_var              F     223.193f     221.991f     221.752f     Varactor swing over its S
-v_var              V     0.937948     0.879885     1.00221      Centre of the S
-w_var              V     0.264785     0.260007     0.262666     Width of the S
-amplitude          V     0.669        0.682        0.604        Differential peak at 2f, median of the fit runs
-fund_rejection_db  dB    43.02        45.08        49.24        Fundamental below 2f, least of the fit runs
+c_fixed            F     1.25829p     1.35811p     1.16208p     Tank capacitance at code 0 and vtune = v_var
+c_lsb              F     42.5359f     49.4566f     36.2635f     Capacitance of the bank's LSB
+c_var              F     223.722f     222.426f     222.336f     Varactor swing over its S
+v_var              V     0.934483     0.874854     0.999882     Centre of the S
+w_var              V     0.259420     0.254932     0.258261     Width of the S
+amplitude          V     0.654        0.669        0.588        Differential peak at 2f, median of the fit runs
+fund_rejection_db  dB    42.29        44.36        48.29        Fundamental below 2f, least of the fit runs
 tau_amp            s     2n                                     Growth and decay time of the circle
 t_rise             s     100p                                   Rise time of div8
 v_edge             V     10m                                    Width of the input threshold
@@ -120,13 +120,13 @@ neighbouring bits unequal.
 ======  =================  ===================  =======================  ========================  ===========
 Corner  Fit residual, rms  Fit residual, worst  Model at code 8, 0.9 V   Transistors at code 8      Worst check
 ======  =================  ===================  =======================  ========================  ===========
-tt      0.052%             0.073%               2388.2 MHz               2383.3 MHz                0.210%
-slow    0.032%             0.046%               2297.2 MHz               2296.5 MHz                0.035%
-fast    0.059%             0.102%               2483.1 MHz               2474.8 MHz                0.346%
+tt      0.047%             0.068%               2389.4 MHz               2384.0 MHz                0.227%
+slow    0.030%             0.050%               2299.0 MHz               2297.6 MHz                0.058%
+fast    0.055%             0.095%               2483.7 MHz               2475.2 MHz                0.355%
 ======  =================  ===================  =======================  ========================  ===========
 
 The worst check is the largest magnitude of the model's error against the transistors at codes 5, 8 and 10, all
-from the fit runs on commit f62372b.
+from the fit runs on commit 3d85f50.
 
 The check
 ---------
@@ -152,7 +152,7 @@ Limits
 - The parameters hold at the corner that they were fitted at. The supply and the temperature do not enter the
   equations, so a supply step or a temperature sweep needs another fit.
 - The amplitude and the rejection are constants. On the transistors the output amplitude moves with the code and the
-  tuning (297 to 810 mV over the fit points at tt on commit f62372b), and the rejection does not include mismatch.
+  tuning (274 to 772 mV over the fit points at tt on commit 3d85f50), and the rejection does not include mismatch.
 - The tanh is symmetric, while the varactor's S rises faster below its centre than it flattens above it. The fit
   residual stays within 0.1% at the fit points. Between them the model is compared with the transistors only at
   codes 5, 8 and 10 with 0.9 V tuning.

@@ -11,15 +11,15 @@ module honquad_model(vdd, vss, en, test_en, b0, b1, b2, b3, vtune, outp, outn, d
     electrical x, y;
 
     // Tank and output, fitted by the model bench on the extracted core at tt
-    // (signoff sim of the bench model_fit at --corner tt on commit f62372b, by benches/model_defaults.py)
+    // (signoff sim of the bench model_fit at --corner tt on commit 3d85f50, by benches/model_defaults.py)
     parameter real l_tank = 1.1e-08 from (0:inf);
-    parameter real c_fixed = 1.25904e-12 from (0:inf);
-    parameter real c_lsb = 4.25015e-14 from [0:inf);
-    parameter real c_var = 2.23193e-13 from [0:inf);
-    parameter real v_var = 0.937948;
-    parameter real w_var = 0.264785 from (0:inf);
-    parameter real amplitude = 0.668576 from [0:inf);
-    parameter real fund_rejection_db = 43.0213;
+    parameter real c_fixed = 1.25829e-12 from (0:inf);
+    parameter real c_lsb = 4.25359e-14 from [0:inf);
+    parameter real c_var = 2.23722e-13 from [0:inf);
+    parameter real v_var = 0.934483;
+    parameter real w_var = 0.25942 from (0:inf);
+    parameter real amplitude = 0.653646 from [0:inf);
+    parameter real fund_rejection_db = 42.2936;
 
     // Oscillator and edges
     parameter real tau_amp = 2e-9 from (0:inf);
