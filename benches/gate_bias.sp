@@ -54,6 +54,12 @@ rdamp_q tq_p tq_n 30
 
 * en is low at the operating point, so vvar starts at vss; a guess of 1.2 V overflowed the varactor model's cosh at slow
 .nodeset v(vvar)=0
+
+* shunt every node to ground through 1e15 ohm
+* With en low the tanks and centre taps float on leakage, and at sf, -40 C the varactor model's cosh overflowed during
+* gmin stepping, which voids the run although true gmin stepping then converged. The shunts let gmin stepping
+* converge at once and carry about a femtoampere a node.
+.options rshunt=1e15
 * run long enough for vvar, which charges the four varactor-gate networks
 * the stop lies off the grid of the largest step, as in lo
 .tran 0.1n 2.000003u
