@@ -53,10 +53,12 @@ names the run that set it, on the schematic.
        left fast on code 14 and the passives-low crossing on code 15.
    * - Core amplitude
      - 0.4 V differential peak
-     - 0.436 V at tt and 0.418 V at fast (lo on the extracted core, CI run on commit c02d3db)
+     - 0.445, 0.517 and 0.368 V at tt, slow and fast (lo on the extracted core at codes 6, 3 and 9, clean-clone CI
+       on commit f1df854)
      - The tank's loaded resistance is higher than the plan's 650 ohm estimate, and the 2 kohm coupling network
-       loads it more than the first 6.5 kohm one. The 5.5 kohm doubler-gate and 11 kohm varactor-gate networks,
-       which keep a supply step off the varactors, took it down from 0.464 V at tt (Design failures, Supply step)
+       loads it more than the first 6.5 kohm one. The 5.5 kohm doubler-gate and varactor-gate networks, which keep a
+       supply step and the growing swing off the varactors, load it too (Design failures, Supply step, and Output
+       amplitude at hot, low supply)
    * - Gate-bias power
      - 0.25 mW
      - 0.59 mW at tt (bench gate_bias, commit 106943a)

@@ -138,8 +138,9 @@ Tuning
 .. image:: tuning_curves.png
 
 Each band code covers 6 to 10% of its frequency over the tuning range, and neighbouring codes lie 30 to 45 MHz apart
-at the output (closer at the high codes), so the band lies inside the range of some code at every corner. The curves are the Verilog-A model fitted
-at each corner, and the crosses are the extracted core's own points of each fit. The trim table lists the model's
+at the output (closer at the high codes), so the band lies inside the range of some code at every corner. The curves
+are the Verilog-A model fitted at each corner, and the crosses are the extracted core's own points of each fit (``make
+model-fit`` on commit 3d85f50). The trim table lists the model's
 output over all codes at 0.2, 0.9 and 1.6 V, and Tuning curves the transistors' curves at codes 0, 8 and 15.
 
 Output
@@ -147,16 +148,17 @@ Output
 
 .. image:: output_waveform.png
 
-The differential output at tt, at the code that places 0.9 V in mid band. The output is the second harmonic of the
-cores, and the leaked fundamental lies more than 40 dB below it in every mismatch sample.
+The differential output at tt, at the code that places 0.9 V in mid band (bench lo in the clean-clone CI on commit
+f1df854). The output is the second harmonic of the cores, and the leaked fundamental lies more than 40 dB below it in
+every mismatch sample.
 
 Start-up
 --------
 
 .. image:: startup.png
 
-The core grows from device noise after en rises. At the slow corner it reaches 90% of its final amplitude within the
-start-up time of the results table.
+The core grows from device noise after en rises (bench startup at slow in the clean-clone CI on commit f1df854). At
+the slow corner it reaches 90% of its final amplitude within the start-up time of the results table.
 
 Phase noise
 -----------
@@ -164,8 +166,8 @@ Phase noise
 .. image:: phase_noise.png
 
 The phase noise is a Leeson estimate from the device noise across the tank at the carrier (.noise at the biased
-operating point), the tank's measured Q and the core amplitude, doubled for the output. It covers the 1/f^2 region
-only.
+operating point), the tank's measured Q and the core amplitude, doubled for the output (bench noise in the
+clean-clone CI on commit f1df854). It covers the 1/f^2 region only.
 
 Supply pushing
 --------------
@@ -175,12 +177,13 @@ Supply pushing
 The doubler gates are biased from a replica of the doubler on a replica of its centre tap, fed from iref, so the
 tanks' DC level is set against vss and not against the supply. A supply step still reaches the tanks through the
 doublers' drains and the bias mirrors. The plot shows the output frequency after a 50 mV step on a 1 ns edge, against
-the same run without the step, at code 9 and 0.9 V. The static pushing is the settled change over the step.
+the same run without the step, at code 9 and 0.9 V. The pushing is the change at the end of the record over the step.
 
-The doubler gates and the varactor gates are biased through 5.5 kohm, so that a step of the tanks'
-DC level leaves the gates within tens of nanoseconds instead of being fed back and held. The static pushing is
--7.5, -7.9 and -6.2 MHz/V at tt, slow and fast (bench supply_step, CI run on commit c02d3db). The peak deviation
-within 300 ns of the step is in the results table.
+The doubler gates and the varactor gates are biased through 5.5 kohm, so that a step of the tanks' DC level leaves
+the gates within tens of nanoseconds instead of being fed back and held. The pushing read 150 to 170 ns after the
+step is -7.1, -7.9 and -5.8 MHz/V at tt, slow and fast (bench supply_step in the clean-clone CI on commit f1df854),
+where the bias is still settling, so it reads somewhat above the settled pushing. The peak deviation within 170 ns of
+the step is in the results table.
 
 Test mode and trim
 ------------------
@@ -221,18 +224,17 @@ test_en alone turns nothing on. The supply current with en low is:
      - slow
      - fast
    * - en low, test_en low
-     - 11.3 nA
+     - 11.6 nA
      - 0.27 nA
-     - 3.53 uA
+     - 3.65 uA
    * - en low, test_en high
-     - 11.3 nA
+     - 11.6 nA
      - 0.27 nA
-     - 3.53 uA
+     - 3.65 uA
 
 The project's limit is 5 uA at every corner. The bench sinks 20 uA from iref, which the clamp returns from vss, so it
 is not part of these figures. Each figure is the mean current from vdd over 10 to 20 ns of a transient that starts
-at the operating point (bench shutdown, ``signoff sim signoff/honquad.toml shutdown --corner tt,slow,fast --samples
-0`` on the working tree of commit f8b83c5).
+at the operating point (bench shutdown in the clean-clone CI on commit f1df854).
 
 Power-on with en tied to vdd
 ----------------------------

@@ -284,6 +284,14 @@ Frequency settling), the trim's 40 points, the count bench's 300 ns of oscillati
 each simulated ns when the six or eight cores share their caches. The bar needs the frequency to settle within about
 20 ns, which stays open with its three attempts (Frequency settling).
 
+Row held_low_band_amplitude (Output amplitude at hot, low supply) adds settled records of 116 ns to the trim, five a
+corner on the current circuit. In the clean-clone CI on commit d6afbee, run with nothing else on the eight cores, its
+15 records took 1,316 s (the elapsed time that ngspice reports for each run, one thread each) beside 1,017 s for the
+trim's 40 short records, and the whole CI took 8,871 s of user CPU in 25 min 48 s against 10,045 s on commit 54b7aa6
+(that run failed row frequency_drift, which the varactor-gate change after it mended, and ran every row and fault).
+The clean-clone CI on commit f1df854, whose circuit is the current one, run alone on the eight cores as well, exited 0
+with 10,212 s of user CPU in 29 min 16 s, so row ci_time stays open.
+
 Supply step
 -----------
 
@@ -476,7 +484,8 @@ netlist edited, and the sign-off's ngspice start-up file):
 - The clamped ct replica above lowers vbias's impedance, so vbias settles within about 40 ns instead of 100. The error
   at 40 ns fell from -0.26% to -0.18% and at 100 ns to -0.053%. It was kept.
 - Varactor-gate networks of 7.35 kohm instead of 11 kohm gave -0.159% at 40 ns and -0.042% at 100 ns. Each network
-  loads the tank, and at 5.5 kohm start-up at slow had already taken 141 ns, so it was not kept.
+  loads the tank, and at 5.5 kohm start-up at slow had already taken 141 ns, so it was not kept then. With the
+  wider doubler pair the varactor gates are held through 5.5 kohm (Output amplitude at hot, low supply).
 - Half the vvar decoupling (4 pF) changed nothing, because vvar's slow recovery comes from the four varactor-gate
   networks hanging on it rather than from the capacitor.
 

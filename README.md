@@ -52,30 +52,32 @@ logic, and doc/model.rst the Verilog-A model.
 
 ## Results
 
-The figures come from one clean-clone CI run (`HOME=$(mktemp -d) taskset -c 2-7 /usr/bin/time -v bash .ci/run`,
-which runs `make check`) on commit 1094db7, 2026-12-24, at the kit's corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, res and cap high; fast:
-ff, 1.98 V, 85 C, res and cap low). Every transistor row simulates the extracted drawn core (capacitance only) with
-the gate bias, the clock buffers and the divider as schematics with estimated wire loads. signoff labels such rows
-"met on the schematic", because those blocks have no layout. The model rows run the Verilog-A model fitted on the
-extracted core, and the logic rows run the RTL and its routed netlist.
+The figures come from one clean-clone CI run (`HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`, which runs
+`make check`) on commit f1df854, 2026-12-25, at the kit's corners (tt: 1.8 V, 27 C; slow: ss, 1.62 V, -40 C, res and
+cap high; fast: ff, 1.98 V, 85 C, res and cap low). The circuit has not changed since that commit. Every transistor
+row simulates the extracted drawn core (capacitance only) with the gate bias, the clock buffers and the divider as
+schematics with estimated wire loads. signoff labels such rows "met on the schematic", because those blocks have no
+layout. The model rows run the Verilog-A model fitted on the extracted core, and the logic rows run the RTL and its
+routed netlist.
 
 | Figure | Limit | tt | slow | fast | Simulated on | Bench |
 |---|---|---|---|---|---|---|
-| Output frequency at 0.9 V, chosen code | 2.400 to 2.4835 GHz at tt | 2.4616 GHz (code 6) |  |  | extracted | lo |
-| Band coverage margin of the trimmed code | at least 0 MHz | 40.2 MHz (code 7) | 42.0 MHz (code 4) | 45.9 MHz (code 11) | extracted | trim |
-| Coverage of the code trimmed at 27 C, 1.8 V and held | at least 0 MHz | 38.3 MHz (code 7) | 41.1 MHz (code 4) | 43.9 MHz (code 11) | extracted | trim |
+| Output frequency at 0.9 V, lo's code | 2.400 to 2.4835 GHz at tt | 2.4525 GHz (code 6) |  |  | extracted | lo |
+| Band coverage margin of the trimmed code | at least 0 MHz | 44.3 MHz (code 7) | 40.1 MHz (code 4) | 35.4 MHz (code 11) | extracted | trim |
+| Coverage of the code trimmed at 27 C, 1.8 V and held | at least 0 MHz | 40.7 MHz (code 7) | 32.2 MHz (code 4) | 35.4 MHz (code 11) | extracted | trim |
 | Output over I core frequency | 1.999 to 2.001 | 2.0000 | 2.0000 | 2.0000 | extracted | lo |
-| Output amplitude, differential peak | at least 150 mV | 589 mV | 633 mV | 381 mV | extracted | lo |
-| Drawn core alone: output amplitude | at least 150 mV | 497 mV | 591 mV | 387 mV | extracted | core |
-| Fundamental rejection, worst of 10 samples | at least 20 dB | 47.0 dB | 46.1 dB | 45.1 dB | extracted | lo, mismatch |
-| Quadrature error, worst of 10 samples | at most 5 deg | 2.26 deg | 2.90 deg | 1.61 deg | extracted | lo, mismatch |
-| Start-up to 90% amplitude | at most 150 ns at slow |  | 125.0 ns |  | extracted | startup |
+| Output amplitude, differential peak, at lo's code and 0.9 V tuning | at least 150 mV | 842 mV (code 6) | 797 mV (code 3) | 604 mV (code 9) | extracted | lo |
+| Least output amplitude of the held code at 1.62 V, 85 C, from 2400 MHz to mid band | at least 150 mV | 422 mV (code 7) | 295 mV (code 4) | 439 mV (code 11) | extracted | trim |
+| Drawn core alone: output amplitude | at least 150 mV | 782 mV | 893 mV | 612 mV | extracted | core |
+| Fundamental rejection, worst of 10 samples | at least 20 dB | 49.9 dB | 48.0 dB | 49.1 dB | extracted | lo, mismatch |
+| Quadrature error, worst of 10 samples | at most 5 deg | 2.65 deg | 2.99 deg | 2.30 deg | extracted | lo, mismatch |
+| Start-up to 90% amplitude | at most 150 ns at slow |  | 91.5 ns |  | extracted | startup |
 | Prescaler ratio at 1.0 and 1.35 GHz, 215 mV drive | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | schematic | prescaler |
 | Prescaler ratio at 1.6 GHz, 215 mV drive | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | schematic | prescaler |
-| Supply power, normal mode | at most 6.5 mW at tt | 6.08 mW |  |  | extracted | lo |
-| Model against the extracted core, worst of codes 5, 8 and 10 at 0.9 V | at most 1% | 0.231% | 0.048% | 0.350% | model | model |
-| Decoded count around the model, 16-cycle gate | at most 2 counts at tt | 0.18 counts |  |  | model and RTL | cosim |
-| Decoded count on the whole circuit, 2-cycle gate | at most 1 count | 0.14 counts | 0.76 counts | 0.004 counts | extracted and RTL | testmode_count |
+| Supply power, normal mode | at most 6.5 mW at tt | 6.10 mW |  |  | extracted | lo |
+| Model against the extracted core, worst of codes 5, 8 and 10 at 0.9 V | at most 1% | 0.227% | 0.058% | 0.355% | model | model |
+| Decoded count around the model, 16-cycle gate | at most 2 counts at tt | 0.07 counts |  |  | model and RTL | cosim |
+| Decoded count on the whole circuit, 2-cycle gate | at most 1 count | 0.26 counts | 0.32 counts | 0.12 counts | extracted and RTL | testmode_count |
 | Failed checks of the logic testbench | 0 | 0 |  |  | RTL | logic |
 | Outputs unknown after reset | 0 | 0 |  |  | RTL | logic |
 | Internal registers unknown after reset, div8 stopped | 0 | 0 |  |  | RTL | logic |
@@ -84,27 +86,35 @@ extracted core, and the logic rows run the RTL and its routed netlist.
 | Setup slack, fast Liberty corner | at least 0 ns | 3.811 ns |  |  | routed | flow |
 | Hold slack, fast Liberty corner | at least 0 ns | 0.139 ns |  |  | routed | flow |
 | Routing and DRC violations of the logic | 0 | 0 |  |  | routed | flow |
-| Phase noise at 1 MHz, estimate from .noise (stretch) | at most -105 dBc/Hz | -103.4 | -104.8 | -102.0 | extracted | noise |
-| FOM, estimate (stretch) | at most -166 dBc/Hz | -163.0 | -164.8 | -161.4 | extracted | noise |
-| Output spread between the two starts, same rotation | at most 1 MHz | 0.50 MHz | 0.39 MHz | 0.41 MHz | extracted | rotation |
-| Test mode: core over div8, worst of codes 0, 8 and 15 | 7.99 to 8.01 | 7.999 | 7.998 | 7.999 | extracted | testmode |
-| Test mode: pull of the core frequency | at most 0.1% | 0.029% | 0.017% | 0.038% | extracted | testmode |
-| Stack current rise when oscillating | at most 10% | 1.5% | 2.8% | 0.7% | extracted | lo |
-| Core frequency drift between the halves of the lo record | at most 0.03% | 0.016% | 0.023% | 0.008% | extracted | lo |
-| Tail headroom of the quiescent stack | at least 0.15 V | 0.212 V | 0.160 V | 0.252 V | extracted | gate_bias |
+| Phase noise at 1 MHz, estimate from .noise (stretch) | at most -105 dBc/Hz | -103.63 | -105.05 | -102.36 | extracted | noise |
+| FOM, estimate (stretch) | at most -166 dBc/Hz | -163.20 | -164.95 | -161.71 | extracted | noise |
+| Output spread between the two starts, same rotation | at most 1 MHz | 0.51 MHz | 0.35 MHz | 0.46 MHz | extracted | rotation |
+| Test mode: core over div8, worst of codes 0, 8 and 15 | 7.99 to 8.01 | 8.0017 | 8.0016 | 8.0011 | extracted | testmode |
+| Test mode: pull of the core frequency | at most 0.1% | 0.030% | 0.017% | 0.038% | extracted | testmode |
+| Stack current rise when oscillating | at most 10% | 1.7% | 3.3% | 0.9% | extracted | lo |
+| Core frequency drift between the halves of the lo record | at most 0.03% | 0.016% | 0.022% | 0.009% | extracted | lo |
+| Tail headroom of the quiescent stack | at least 0.15 V | 0.214 V | 0.163 V | 0.253 V | extracted | gate_bias |
 | Least drain-source voltage of a gate-bias mirror device | at least 0.2 V | 0.450 V | 0.244 V | 0.715 V | extracted | gate_bias |
 | Tank load change between modes, each side | at most 6 fF | 2.34 fF | 1.73 fF | 2.99 fF | schematic | buffer_load |
-| Peak output deviation after a 50 mV, 1 ns supply step | at most 2 MHz | 1.18 MHz | 1.26 MHz | 0.87 MHz | extracted | supply_step |
-| Static supply pushing, 0.9 V tuning, 300 ns records of commit c7b0b7d | none | -6.9 MHz/V | -7.3 MHz/V | -5.4 MHz/V | extracted | supply_step |
-| Supply current with en low, worse of test_en low and high | at most 5 uA | 0.011 uA | 0.0003 uA | 3.53 uA | extracted | shutdown |
+| Peak output deviation after a 50 mV, 1 ns supply step | at most 2 MHz | 0.92 MHz | 1.15 MHz | 0.60 MHz | extracted | supply_step |
+| Supply pushing, 0.9 V tuning, read 150 to 170 ns after the step | none | -7.1 MHz/V | -7.9 MHz/V | -5.8 MHz/V | extracted | supply_step |
+| Supply current with en low, worse of test_en low and high | at most 5 uA | 0.012 uA | 0.0003 uA | 3.65 uA | extracted | shutdown |
 
-In that run the whole circuit's sign-off (signoff/honquad.toml) ends SIGNOFF PASS, with every row met at every
-corner. The drawn core's row comes from signoff/honquad_core.toml in the same run, which ends SIGNOFF OPEN on one
-tool row (Magic's licon.16 on the varactor gates). An empty cell means the row is judged only at the corner shown.
-The stretch rows, which gate nothing, miss where the table shows. What is not met is listed, with its reason, in
-signoff/pending. The lower tank level of the clamped ct replica costs about 1 to 2 dB of the phase-noise estimate
-against commit c02d3db. The corner crossings are recorded in doc/crossings.rst, and the datasheet, doc/datasheet.rst,
-gives the figures of the results table of commit c02d3db with plots; its new sections name their own runs.
+lo measures the output at the code of its own search, the one that places 0.9 V nearest mid band, and at 0.9 V
+tuning only. The trim selects the code that the part keeps by its coverage margin, which can differ (codes 7, 4 and
+11 here against lo's 6, 3 and 9), and the amplitude changes over the tuning of one code. At 1.62 V and 85 C, where
+the tanks' DC level and the core's swing are least, the held code at slow gives 295 mV where its tuning places
+2400 MHz and 438 mV at 2447 MHz, so row held_low_band_amplitude judges the held code over the lower half of the band
+there, in steps of at most 50 mV.
+
+In that run the whole circuit's sign-off (signoff/honquad.toml) ends SIGNOFF PASS, with every row met at every corner
+and 7 of 7 planted faults caught. The drawn core's row comes from signoff/honquad_core.toml in the same run, which
+ends SIGNOFF OPEN on one tool row (Magic's licon.16 on the varactor gates). An empty cell means the row is judged
+only at the corner shown. Of the stretch rows, which gate nothing, the phase noise is met at slow only and the FOM at
+no corner. The supply pushing is read before the bias has fully settled after the step, so it reads somewhat above
+its settled value. What is not met is listed, with its reason, in signoff/pending. The corner crossings, where the
+specification's ranges meet (ss and ff at 1.62 V and 85 C among them), are recorded in doc/crossings.rst, and the
+datasheet, doc/datasheet.rst, is the user guide of the IP with the main curves.
 
 ## The drawn core
 
