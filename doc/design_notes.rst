@@ -290,7 +290,10 @@ corner on the current circuit. In the clean-clone CI on commit d6afbee, run with
 trim's 40 short records, and the whole CI took 8,871 s of user CPU in 25 min 48 s against 10,045 s on commit 54b7aa6
 (that run failed row frequency_drift, which the varactor-gate change after it mended, and ran every row and fault).
 The clean-clone CI on commit f1df854, whose circuit is the current one, run alone on the eight cores as well, exited 0
-with 10,212 s of user CPU in 29 min 16 s, so row ci_time stays open.
+with 10,212 s of user CPU in 29 min 16 s. On two cores (``taskset -c 0,1``) the clean-clone CI on commit 8748cc0,
+which changes only documents, exited 0 with the same figures in 1 h 29 min 44 s and 10,575 s of user CPU. The wall
+time is within the 100 minutes that Honquad architecture (Benches and rows) allows on two cores, and the CPU is over
+the 8,000 s bar, so row ci_time stays open.
 
 Supply step
 -----------

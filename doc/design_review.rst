@@ -223,8 +223,9 @@ signoff/pending.
        trim walks from the code that the committed fit places, lo's samples and search are shorter, the supply step,
        rotation and test mode step at 20 ps, and command benches run one simulation at a time (Design failures,
        Sign-off CPU).
-     - /usr/bin/time around .ci/run on a clean clone of commit f1df854: 10,212 s of user CPU alone on eight cores, so
-       the bar is not met and row ci_time stays in signoff/pending.
+     - /usr/bin/time around .ci/run on clean clones: 10,212 s of user CPU alone on eight cores (commit f1df854) and
+       10,575 s in 1 h 29 min 44 s on two (commit 8748cc0), so the bar is not met and row ci_time stays in
+       signoff/pending.
    * - R5-2
      - The clamped ct replica left the held code under 150 mV near the band's low edge at ss, 1.62 V, 85 C.
      - serious

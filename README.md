@@ -103,17 +103,17 @@ routed netlist.
 lo measures the output at the code of its own search, the one that places 0.9 V nearest mid band, and at 0.9 V
 tuning only. The trim selects the code that the part keeps by its coverage margin, which can differ (codes 7, 4 and
 11 here against lo's 6, 3 and 9), and the amplitude changes over the tuning of one code. At 1.62 V and 85 C, where
-the tanks' DC level and the core's swing are least, the held code at slow gives 295 mV where its tuning places
+the tanks' DC level and the core's swing are least, the code held on the ss part gives 295 mV where its tuning places
 2400 MHz and 438 mV at 2447 MHz, so row held_low_band_amplitude judges the held code over the lower half of the band
 there, in steps of at most 50 mV.
 
-In that run the whole circuit's sign-off (signoff/honquad.toml) ends SIGNOFF PASS, with every row met at every corner
-and 7 of 7 planted faults caught. The drawn core's row comes from signoff/honquad_core.toml in the same run, which
-ends SIGNOFF OPEN on one tool row (Magic's licon.16 on the varactor gates). An empty cell means the row is judged
-only at the corner shown. Of the stretch rows, which gate nothing, the phase noise is met at slow only and the FOM at
-no corner. The supply pushing is read before the bias has fully settled after the step, so it reads somewhat above
-its settled value. What is not met is listed, with its reason, in signoff/pending. The corner crossings, where the
-specification's ranges meet (ss and ff at 1.62 V and 85 C among them), are recorded in doc/crossings.rst, and the
+In that run the whole circuit's sign-off (signoff/honquad.toml) ends SIGNOFF PASS, with every gating row met at every
+corner and 7 of 7 planted faults caught. The drawn core's row comes from signoff/honquad_core.toml in the same run,
+which ends SIGNOFF OPEN on one tool row (Magic's licon.16 on the varactor gates). An empty cell means the row is
+judged only at the corner shown. Of the stretch rows, which gate nothing, the phase noise is met at slow only and the
+FOM at no corner. The supply pushing is read before the bias has fully settled after the step, so it reads somewhat
+above its settled value. What is not met is listed, with its reason, in signoff/pending. The corner crossings, where
+the specification's ranges meet (ss and ff at 1.62 V and 85 C among them), are recorded in doc/crossings.rst, and the
 datasheet, doc/datasheet.rst, is the user guide of the IP with the main curves.
 
 ## The drawn core
